@@ -241,3 +241,22 @@ def settle_time(t, v, t0, tol_frac, final=None):
     edge = final + math.copysign(band, v[k] - final)
     fraction = (v[k] - edge) / (v[k] - v[k + 1])
     return float(t[k] + fraction * (t[k + 1] - t[k]) - t0)
+
+
+# logic
+
+def rising_edges(t, v, level):
+    """Times at which v rises through level, interpolated between samples."""
+    t, v = _check_series(t, v)
+    below = v[:-1] < level
+    above = v[1:] >= level
+    k = np.nonzero(below & above)[0]
+    return t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
+
+
+def sample(t, v, at):
+    """Value of v at time at, interpolated; at must lie inside the record."""
+    t, v = _check_series(t, v)
+    if not t[0] <= at <= t[-1]:
+        raise MeasurementError(f"{at:g} s lies outside the record")
+    return float(np.interp(at, t, v))

@@ -235,3 +235,18 @@ def test_read_wrdata_fails_on_garbled_or_missing_files():
         rfmeas.read_wrdata(os.path.join(CASES, "wrdata_two_columns.txt"), 4)
     with pytest.raises(MeasurementError):
         rfmeas.read_wrdata(os.path.join(CASES, "no_such_file.txt"), 2)
+
+
+# logic
+
+def test_rising_edges_skip_falling_ones():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([0.0, 1.2, 1.2, 0.0, 0.0, 0.6])
+    assert rfmeas.rising_edges(t, v, 0.6).tolist() == pytest.approx([0.5, 5.0])
+    assert rfmeas.rising_edges(t[::-1] * -1, v[::-1], 0.6).tolist() == pytest.approx([-3.0 + 0.5])
+
+
+def test_sample_inside_and_outside():
+    assert rfmeas.sample([0.0, 1.0], [0.0, 1.2], 0.25) == pytest.approx(0.3)
+    with pytest.raises(MeasurementError):
+        rfmeas.sample([0.0, 1.0], [0.0, 1.2], 1.5)
