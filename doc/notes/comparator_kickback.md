@@ -10,4 +10,6 @@ When the tail switch closes, the input pair goes from cut off to fully inverted,
 
 ## Fix
 
-Each input now has a dummy PMOS with the input pair's size, gate on the input and both diffusions on a node that a weak inverter pulls down as the tail rises, so that most of the channel charge is returned locally. A cap_cmim of about 100 fF on each input keeps what is left small and common mode. Both together gave zero wrong decisions at ss_cold, tt, ss_hot and ff_cold in the comparator_decision testbench. The input capacitance sets the threshold settling, so the capacitor was held at 8 um by 8 um to keep ths_settle_ns at 1.41 ns at ss_cold (threshold_settle testbench). A 10 um capacitor brought that to 1.91 ns.
+The first fix put a dummy PMOS of the input pair's size on each input, with both diffusions on a node that a weak inverter pulled down as the tail rose, and a cap_cmim of about 100 fF on each input. That gave zero wrong decisions at every corner, but the capacitors slowed the threshold settling and the whole comparator.
+
+A static PMOS preamplifier now sits between the inputs and the StrongARM pair, so the channel charge of the StrongARM pair is drawn from the preamplifier's rppd loads instead of from inp and vth. The dummies and capacitors were removed. The comparator_decision testbench still shows zero wrong decisions at ss_cold, tt, ss_hot and ff_cold, and the input differential at each clock edge stays within 2.41 to 2.68 mV of the 2.5 mV applied at ss_cold (scratch waveform run of the same stimulus).
