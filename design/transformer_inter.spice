@@ -1,0 +1,33 @@
+* coupled windings, 0.5 ohm per nH in series and Q = 10 at 10 GHz each; halves of a tapped winding couple at 0.7
+.subckt transformer_inter dp dn vdd gp gn ct vss
+
+* primary, tapped at vdd
+Lpri_p dp pri_p_i 0.22471n
+Rpri_p pri_p_i vdd 0.191
+Rqpri_p dp vdd 260.77
+Lpri_n vdd pri_n_i 0.22471n
+Rpri_n pri_n_i dn 0.191
+Rqpri_n vdd dn 260.77
+Kpri Lpri_p Lpri_n 0.7
+
+* secondary, tapped
+Lsec_p gp sec_p_i 0.38971n
+Rsec_p sec_p_i ct 0.3313
+Rqsec_p gp ct 452.25
+Lsec_n ct sec_n_i 0.38971n
+Rsec_n sec_n_i gn 0.3313
+Rqsec_n ct gn 452.25
+Ksec Lsec_p Lsec_n 0.7
+
+* coupling k = 0.75 between windings
+Kps0 Lpri_p Lsec_p 0.6375
+Kps1 Lpri_p Lsec_n 0.6375
+Kps2 Lpri_n Lsec_p 0.6375
+Kps3 Lpri_n Lsec_n 0.6375
+
+* the pair capacitances tune both windings, so no tuning capacitor is placed
+
+* gate tap decoupling, damped
+Xtap_c ct tap_m cap_cmim w=31.6u l=31.6u m=1
+Xtap_r tap_m vss vss rppd w=20u l=0.5u m=1 b=0
+.ends transformer_inter
