@@ -1,0 +1,172 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification, the plan and the locked limits, and who worked concrete cases
+through it by hand. A second review of the plan added cases R1 to R6. Each
+finding below gives the failing case, its severity, the fix that the design
+now carries and the bench or row that covers it. Bench and row names are those
+of ``signoff/hyaxbandpa.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A T-model transformer shares one node between its windings. In
+       transformer_inter that ties the driver's drain tap (vdd) to the power
+       pair's gate tap, so the power pair draws over 58 mA, and balun_out
+       shorts vdd to rf_out.
+     - critical
+     - Coupled windings with no shared node; a tapped winding is two coupled
+       halves.
+     - ``quiescent`` prints the tap voltages, both pair currents and the DC
+       level of rf_out; rows ``dr1_rf_out_dc``, ``dr1_power_gate_tap``,
+       ``quiescent_power``.
+   * - DR2
+     - At ss_hot a class-A driver at 4 mA a side tops out near 3.3 mW while
+       the power stage needs about 4.8 dBm at OP1dB, so both stages compress
+       together and OP1dB falls to about 8 dBm.
+     - critical
+     - Driver sized from the power pair's gate swing at OP1dB, with
+       transformer_inter setting its load so that the driver's own 1 dB point
+       clears the needed drive by 2 dB.
+     - ``power`` prints ``pinter_dbm`` and ``driver_comp_db``; rows
+       ``dr2_driver_compression`` and ``op1db``.
+   * - DR3
+     - The mirror's diode device sits near 0.55 V of drain voltage while the
+       pair sits at vdd. DIBL lowers the pair's threshold by about 33 mV and it
+       draws 30 to 50 % above the ratio, which puts quiescent power at 26 to
+       29 mW.
+     - critical
+     - Mirror ratio set from a DC sweep with the pair's drains at vdd.
+     - ``quiescent`` prints each pair's current; rows ``dr3_driver_current``,
+       ``dr3_power_current``, ``quiescent_power``.
+   * - DR4
+     - Driven straight from rf_out, the detector gate swings 1.26 V at 12 dBm.
+       The device cuts off on negative peaks and reads 1.1 to 2.8 dB low.
+     - critical
+     - Capacitive tap of about 1:4 with under 90 fF in series, and an
+       overdrive that keeps the device on up to 14 dBm.
+     - ``detector`` prints the square-law deviation at 10 and 12 dBm; rows
+       ``dr4_square_law_10dbm``, ``dr4_square_law_12dbm``,
+       ``detector_error``.
+   * - DR5
+     - Mobility falls as T to the power -2.4 in the kit, so a square law on a
+       resistor loses about 1.85 dB from 27 to 85 C and gains about 1.8 dB at
+       -20 C.
+     - critical
+     - Conversion gain made independent of mobility.
+     - ``detector`` prints the error at -20, 27 and 85 C; rows
+       ``dr5_error_cold``, ``dr5_error_hot``, ``detector_error``.
+   * - DR6
+     - Small detector and replica devices give an offset of about half the
+       -5 dBm signal per sigma, so a -1 sigma part reads -7.2 dBm after the
+       0 dBm trim. The locked row has no mismatch run.
+     - critical on silicon
+     - The reading subtracts det_zero, read with both stages disabled, and
+       det_out keeps a small positive zero level.
+     - ``detector_mismatch``, 30 fixed-seed samples at tt; row
+       ``dr6_detector_mismatch``.
+   * - DR7
+     - At ss_cold a PMOS-input StrongARM has no gate drive above about 0.46 V,
+       so with det_out near 0.6 V the comparator never decides.
+     - major
+     - det_out reaches the comparator through a 2:1 rppd divider and the
+       thresholds are given on that scale (0.02 to 0.35 V).
+     - ``comparator_decision`` at ss_cold sweeps the common mode from 0.02 to
+       0.35 V at 2.5 mV of overdrive; rows ``dr7_decision_time``,
+       ``dr7_wrong_decisions``; ``top`` at every corner.
+   * - DR8
+     - The crossed Cn double the common-mode feedback. With nearly lossless
+       common-mode terminations a core can oscillate in common mode, which the
+       balun-port S-parameters cannot see.
+     - major
+     - Series rppd damping in the tap decoupling and in the on-chip vdd
+       decoupling.
+     - ``cm_stability``: a common-mode charge kick into each core's gates,
+       whose drain common mode must decay; rows ``dr8_driver_cm``,
+       ``dr8_power_cm``.
+   * - DR9
+     - A 50 uA reference slews about 1.65 pF of tap and gate capacitance in
+       about 20 ns, longer than the 16 ns dwell before the first comparison.
+     - major
+     - Each core scales the reference up about ten times, with 1 kohm or less
+       of rppd to the tap.
+     - ``bias_step``, enable through a kit inverter; rows
+       ``dr9_driver_settle``, ``dr9_power_settle``.
+   * - DR10
+     - A series resistance of wL/Q also carries the drain DC and costs about
+       0.8 dB of swing; at a coupling of 0.7 the best balun loss is 1.24 dB.
+       OP1dB at ss_hot falls to about 8.5 dBm.
+     - major
+     - Windings with 0.5 ohm per nH of series resistance and a parallel
+       resistance for Q = 10 at 10 GHz, k = 0.75, power pair sized for
+       11 dBm at its drains.
+     - ``power`` prints ``vd_drop_mv``; ``winding_q`` prints each winding's Q;
+       rows ``dr10_drain_drop``, ``dr10_winding_q_*``, ``op1db``.
+   * - DR11
+     - The layout fault was to be caught by LVS, but a configuration of kind
+       models runs no DRC, LVS or extraction.
+     - major
+     - Each drawn core gets a configuration of kind analog of its own, where
+       the layout fault lives.
+     - Not built yet (the cores are drawn in the second release); listed in
+       ``signoff/pending``.
+   * - R1
+     - Nothing checks the comparator's answer on transistors. With th_sel
+       inverted, a dead divider or swapped comparator inputs, every row still
+       passes.
+     - major
+     - The whole-circuit bench reads cmp_out at each threshold, with vth_lo
+       below and vth_hi above the output's level.
+     - ``top`` prints ``cmp_lo_ok`` and ``cmp_hi_ok``; rows ``r1_cmp_low``,
+       ``r1_cmp_high`` at every corner. The sequencer's pass, fail and done
+       bits are not built yet.
+   * - R2
+     - With 20 pF of tester load straight on det_out, the detector's output
+       resistance gives 110 ns of settling, so the first comparison reads up to
+       1.3 dB low.
+     - major
+     - The test pin is fed through about 100 kohm of rppd from the inner
+       node, and the comparator's divider sits on the inner node. Every
+       detector bench loads det_out with 20 pF.
+     - ``detector_step`` (``detector_settle``), ``top``.
+   * - R3
+     - OP1dB at the fast corner can reach 12 to 13.3 dBm, above the 12 dBm for
+       which the detector was planned and tested.
+     - major
+     - The detector is designed for 14 dBm and its bench sweeps to 14 dBm and
+       fails if it stops short.
+     - ``detector``; row ``r3_op1db_in_detector_range`` holds OP1dB at or
+       below 14 dBm at every corner.
+   * - R4
+     - Reading det_zero again at each temperature and supply adds a
+       calibration that the specification does not allow, and hides the
+       zero's drift.
+     - major
+     - det_zero is read once, at the trim (27 C, 1.2 V), and held through the
+       whole supply and temperature sweep.
+     - ``detector`` (``detector_error``).
+   * - R5
+     - The enables' state after done is undefined. Returning to idle leaves
+       the tester reading only det_zero; holding them skips the driver-only
+       step on a second start.
+     - major
+     - In test mode both enables are low before start and high after done,
+       until reset, test_mode falling or a new start, which first lowers both.
+     - Not built yet (the sequencer comes in the third release); the rule
+       and its logic-bench case stand in ``signoff/pending``.
+   * - R6
+     - Registered enables would need the bench clock in normal transmit, which
+       the product does not have.
+     - major
+     - With test_mode low, both enables follow tx_on combinationally whatever
+       clk and the state machine do.
+     - Not built yet; the rule and a logic-bench case with clk stopped stand
+       in ``signoff/pending``.
