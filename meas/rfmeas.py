@@ -36,16 +36,16 @@ def read_wrdata(path, ncols):
     return [np.array(column) for column in zip(*rows)]
 
 
-def _check_series(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasurementError("time and value must be 1-D arrays of one length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+def _check_series(x, y, least=2, what="time"):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < least:
+        raise MeasurementError(f"{what} and values must be 1-D arrays of one length, at least {least}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
         raise MeasurementError("non-finite sample")
-    if np.any(np.diff(t) <= 0):
-        raise MeasurementError("time must increase")
-    return t, v
+    if np.any(np.diff(x) <= 0):
+        raise MeasurementError(f"{what} must increase")
+    return x, y
 
 
 # tones
@@ -113,15 +113,7 @@ def average(t, v, t_from=None):
 # compression and efficiency
 
 def _check_sweep(pin, pout):
-    pin = np.asarray(pin, dtype=float)
-    pout = np.asarray(pout, dtype=float)
-    if pin.ndim != 1 or pin.shape != pout.shape or pin.size < 3:
-        raise MeasurementError("a power sweep needs at least three input and output levels")
-    if not (np.all(np.isfinite(pin)) and np.all(np.isfinite(pout))):
-        raise MeasurementError("non-finite power")
-    if np.any(np.diff(pin) <= 0):
-        raise MeasurementError("input levels must increase")
-    return pin, pout
+    return _check_series(pin, pout, least=3, what="input level")
 
 
 def op1db(pin_dbm, pout_dbm):
