@@ -1,0 +1,54 @@
+* detector_step: RF step from off to 8 dBm at rf, settling of the comparator's half node and of det_out
+
+* supply with its package wire
+vsup sup 0 {vdd}
+rsup sup sup1 0.1
+lsup sup1 vdd 1n
+cdec vdd dec 20p
+rdec dec 0 1
+
+* static trim at its typical setting
+vtrim trimsrc 0 0.6
+rtrim trimsrc trim 1k
+
+* 8 dBm tone from a 50 ohm source into a 50 ohm load, on at 5 ns
+vs src 0 sin(0 1.5887 10e9 5n)
+rs src rf 50
+rl rf 0 50
+
+xdet rf trim out half vdd 0 detector
+cout out 0 20p
+
+* det_out is timed on its decay with RF off, starting from the 8 dBm level
+.param vpre=0
+.ic v(out)={vpre}
+
+.options method=gear
+
+.control
+save v(half) v(out) v(xdet.inner)
+tran 5p 60n
+
+* final value from the last 10 ns, then the last time outside 1 % of it
+meas tran half_final avg v(half) from=50n to=60n
+meas tran inner_final avg v(xdet.inner) from=50n to=60n
+let outside = time * (abs(v(half) - half_final) gt 0.01 * half_final) * (time gt 5n)
+let settle_ns = (vecmax(outside) - 5e-9) * 1e9
+echo "settle_ns = $&settle_ns"
+echo "half_final_v = $&half_final"
+
+* det_out falls back through 100 kohm and 20 pF to the zero level
+set step_top = $&inner_final
+alterparam vpre = $&inner_final
+reset
+alter @vs[sin] = [ 0 0 10e9 5n ]
+save v(out)
+tran 20n 40u
+meas tran out_zero avg v(out) from=38u to=40u
+let out_step = $step_top - out_zero
+let out_outside = time * (abs(v(out) - out_zero) gt 0.01 * abs(out_step))
+let det_out_settle_ns = vecmax(out_outside) * 1e9
+echo "det_out_settle_ns = $&det_out_settle_ns"
+.endc
+
+.end

@@ -1,0 +1,195 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "meas"))
+import detector_bench as bench  # noqa: E402
+import detector_mismatch_post as mismatch  # noqa: E402
+import rfmeas  # noqa: E402
+from detector_bench import BenchError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+F0 = 10e9
+
+
+# reading error
+
+def test_reading_error_is_zero_on_the_square_law():
+    assert bench.reading_error_db(0.02 * 10 ** 0.6, 0.02, 0.0, 6.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_reading_error_of_a_doubled_step_is_plus_3_db():
+    assert bench.reading_error_db(0.04, 0.02, 0.0, 0.0) == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_reading_error_sign_follows_the_reading():
+    assert bench.reading_error_db(0.01, 0.02, 0.0, 0.0) == pytest.approx(-3.0103, abs=1e-3)
+    assert bench.reading_error_db(0.02, 0.02, 0.0, 1.0) == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_reading_error_uses_the_trim_power():
+    assert bench.reading_error_db(0.02, 0.02, -0.1, 0.0) == pytest.approx(-0.1, abs=1e-9)
+
+
+def test_reading_error_below_zero_is_infinite():
+    assert bench.reading_error_db(-0.001, 0.02, 0.0, -5.0) == -math.inf
+
+
+def test_reading_error_rejects_bad_input():
+    with pytest.raises((BenchError, rfmeas.MeasurementError)):
+        bench.reading_error_db(0.02, 0.0, 0.0, 0.0)
+    with pytest.raises(BenchError):
+        bench.reading_error_db(float("nan"), 0.02, 0.0, 0.0)
+
+
+# worst error
+
+def test_worst_abs_picks_the_largest_magnitude_in_both_orders():
+    assert bench.worst_abs([0.5, -1.2, 0.3]) == pytest.approx(1.2)
+    assert bench.worst_abs([0.3, -1.2, 0.5][::-1]) == pytest.approx(1.2)
+    assert bench.worst_abs([1.1, -0.4]) == pytest.approx(1.1)
+    assert bench.worst_abs([-0.4, 1.1]) == pytest.approx(1.1)
+
+
+def test_worst_abs_of_an_unreadable_point_is_infinite():
+    assert bench.worst_abs([0.1, -math.inf]) == math.inf
+
+
+def test_worst_abs_needs_values():
+    with pytest.raises(BenchError):
+        bench.worst_abs([])
+
+
+# square-law deviation
+
+def square_law(powers, v0=0.02):
+    return [(p, v0 * 10 ** (p / 10)) for p in powers]
+
+
+def test_square_law_points_deviate_by_nothing():
+    points = square_law([-5, 0, 4, 8, 10, 12, 14])
+    assert bench.square_law_deviation_db(points, points[1], 10.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_square_law_deviation_of_a_doubled_point_is_plus_3_db():
+    points = square_law([0, 8, 10, 12])
+    points[2] = (10, points[2][1] * 2)
+    assert bench.square_law_deviation_db(points, points[0], 10.0) == pytest.approx(3.0103, abs=1e-3)
+    points[2] = (10, points[2][1] / 4)
+    assert bench.square_law_deviation_db(points, points[0], 10.0) == pytest.approx(-3.0103, abs=1e-3)
+
+
+def test_square_law_deviation_interpolates_between_points():
+    points = [(10.0, 0.2), (12.0, 0.2 * 10 ** 0.2 * 10 ** 0.1)]
+    assert bench.square_law_deviation_db(points, (0.0, 0.02), 11.0) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_square_law_deviation_rejects_an_empty_step_and_a_target_outside():
+    with pytest.raises(BenchError):
+        bench.square_law_deviation_db([(0.0, 0.02), (10.0, 0.0)], (0.0, 0.02), 10.0)
+    with pytest.raises(rfmeas.MeasurementError):
+        bench.square_law_deviation_db(square_law([0, 8, 10]), (0.0, 0.02), 12.0)
+
+
+# trim search
+
+def test_trim_search_finds_the_root_of_a_falling_gain():
+    calls = []
+
+    def gain(trim):
+        calls.append(trim)
+        return 1.5 - 2.5 * trim - 0.3 * trim ** 2
+
+    trim, residual = bench.secant_trim(gain, 0.0, 1.2, 0.01, 8)
+    assert abs(residual) <= 0.01
+    assert 1.5 - 2.5 * trim - 0.3 * trim ** 2 == pytest.approx(0.0, abs=0.01)
+    assert trim == pytest.approx(0.5556, abs=0.01)
+    assert len(calls) <= 10
+
+
+def test_trim_search_fails_when_the_range_misses_v0():
+    with pytest.raises(BenchError):
+        bench.secant_trim(lambda trim: 2.0 - trim, 0.0, 1.2, 0.01, 8)
+    with pytest.raises(BenchError):
+        bench.secant_trim(lambda trim: trim - 0.6, 0.0, 1.2, 0.01, 8)
+
+
+# loop gain
+
+def test_loop_margin_of_a_two_pole_loop():
+    f = np.logspace(5, 10, 801)
+    loop = 100.0 / ((1 + 1j * f / 1e6) * (1 + 1j * f / 200e6))
+    drive = -loop
+    crossing, margin = bench.loop_margin(f, drive.real, drive.imag)
+    # analytic: |T| = 1 near 94 MHz, phase -89.4 - 25.2 degrees
+    w = np.linspace(50e6, 150e6, 100001)
+    magnitude = 100.0 / np.abs((1 + 1j * w / 1e6) * (1 + 1j * w / 200e6))
+    f_c = w[np.argmin(abs(magnitude - 1))]
+    pm = 180 - math.degrees(math.atan(f_c / 1e6) + math.atan(f_c / 200e6))
+    assert crossing == pytest.approx(f_c, rel=0.01)
+    assert margin == pytest.approx(pm, abs=0.5)
+
+
+def test_loop_margin_needs_gain_above_one():
+    f = np.logspace(5, 10, 101)
+    loop = 0.5 / (1 + 1j * f / 1e6)
+    with pytest.raises(BenchError):
+        bench.loop_margin(f, -loop.real, -loop.imag)
+
+
+def test_patch_loop_opens_the_output_stage_and_adds_the_offset():
+    netlist = "\n".join([
+        ".subckt detector rf trim out half vdd vss",
+        "XM18 inner n3 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 m=1",
+        "XR9 vg g2 vss rppd w=1e-6 l=11e-6 m=1 b=0",
+        ".ends",
+    ])
+    patched = bench.patch_loop(netlist)
+    assert "XM18 inner nbreak vdd vdd" in patched
+    assert "XR9 voff g2 vss" in patched
+    assert "voffset voff vg dc 0" in patched
+    with pytest.raises(BenchError):
+        bench.patch_loop(netlist.replace("inner n3", "inner n4"))
+
+
+# mismatch post
+
+def write_record(path, tone_peak, inner, stop=40e-9, step=5e-12):
+    t = np.arange(0.0, stop + step / 2, step)
+    rf = tone_peak * np.cos(2 * np.pi * F0 * t)
+    with open(path, "w") as handle:
+        for time, a, b in zip(t, rf, np.full_like(t, inner)):
+            handle.write(f"{time:.6e} {a:.6e} {time:.6e} {b:.6e}\n")
+
+
+def test_mismatch_level_reads_tone_power_and_mean(tmp_path):
+    path = tmp_path / "det.txt"
+    write_record(path, math.sqrt(2 * 50 * 1e-3), 0.1, step=1e-12)
+    power, level = mismatch.level(str(path))
+    assert power == pytest.approx(0.0, abs=0.02)
+    assert level == pytest.approx(0.1, abs=1e-9)
+
+
+def test_mismatch_error_is_zero_on_the_square_law_and_3_db_off_it():
+    zero, v0 = 0.08, 0.02
+    trim_point = (0.0, zero + v0)
+    exact = (-5.0, zero + v0 * 10 ** -0.5)
+    doubled = (-5.0, zero + 2 * v0 * 10 ** -0.5)
+    halved = (-5.0, zero + 0.5 * v0 * 10 ** -0.5)
+    assert mismatch.error_m5dbm_db(zero, trim_point, exact) == pytest.approx(0.0, abs=1e-9)
+    assert mismatch.error_m5dbm_db(zero, trim_point, doubled) == pytest.approx(3.0103, abs=1e-3)
+    assert mismatch.error_m5dbm_db(zero, trim_point, halved) == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_mismatch_post_fails_on_garbled_missing_and_short_records(tmp_path):
+    with pytest.raises(rfmeas.MeasurementError):
+        mismatch.level(os.path.join(CASES, "wrdata_garbled.txt"))
+    with pytest.raises(rfmeas.MeasurementError):
+        mismatch.level(str(tmp_path / "none.txt"))
+    short = tmp_path / "short.txt"
+    write_record(short, 0.3, 0.1, stop=20e-9)
+    with pytest.raises(rfmeas.MeasurementError):
+        mismatch.level(str(short))

@@ -1,0 +1,13 @@
+# Detector loop rang at high output levels
+
+## What failed
+
+With the first compensation the detector loop oscillated in a scratch step transient at tt (RF off to 8 dBm), and with a larger Miller capacitor it settled in 15 to 25 ns with overshoot.
+
+## Cause
+
+The output stage drives the grounded 2:1 divider, and its gain grows with the output current. The loop crossover therefore moves from about 30 MHz at the zero level to over 100 MHz near full scale, and the phase margin falls with it.
+
+## Fix
+
+The loop now has a Miller capacitor of 160 fF with a 7.5 kohm nulling resistor, a smaller drain ripple filter (100 ohm, 60 fF), a 0.4 pF source bypass and 50 fF at the half node. The detector_step bench settles in 7.4 ns at ss_cold and 9.7 ns at ss_hot (schematic). The detector bench prints the loop gain's phase margin at every supply and temperature, at the zero level and with a replica offset that stands in for a high RF level.
