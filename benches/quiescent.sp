@@ -16,13 +16,16 @@ xpins iref_drv iref_pwr det_trim det_out vth_lo vth_hi static_pins
 rrf rf_in 0 50
 rload rf_out 0 50
 
-* both enables rise at 2 ns, threshold select and clock held low
+* both enables rise at 2 ns, threshold select held low
 ven en_src 0 pwl(0 0 2n 0 2.05n {vdd})
 vlow low_src 0 0
 xen_d en_src en_drv vdd_chip logic_buffer
 xen_p en_src en_pwr vdd_chip logic_buffer
 xsel low_src th_sel vdd_chip logic_buffer
-xclk low_src clk vdd_chip logic_buffer
+* 500 MHz clock; its driver has a supply of its own, so only the comparator's share is counted
+vlogic vlogic 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
+xclk clk_src clk vlogic logic_buffer
 
 .option method=gear
 .save v(vdd_chip) v(rf_out) v(xdut.drv_ct) v(xdut.pwr_ct) i(l.xdut.xti.lpri_p) i(l.xdut.xti.lpri_n)
