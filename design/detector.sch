@@ -228,7 +228,7 @@ C {sg13g2_pr/cap_cmim.sym} 800 1820 0 0 {name=C10 model=cap_cmim w=10.275e-6 l=1
 C {lab_pin.sym} 800 1790 0 1 {name=l127 lab=n3}
 C {lab_pin.sym} 800 1850 0 1 {name=l128 lab=cz}
 T {Miller compensation of the second stage} 840 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 1820 0 0 {name=R17 w=1e-6 l=28.748e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 1820 0 0 {name=R17 w=1e-6 l=24.879e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 1790 0 1 {name=l129 lab=cz}
 C {lab_pin.sym} 1100 1850 0 1 {name=l130 lab=n1}
 T {Miller zero nulling resistor} 1140 1860 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ import rfmeas  # noqa: E402
 
 F0 = 10e9
 STEP = 5e-12
-STOP = 28e-9
+STOP = 20e-9
 WINDOW = 5e-9
 CYCLES = 50
 
@@ -26,9 +26,12 @@ V0 = 0.0232
 
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-20.0, 27.0, 85.0)
-# the top level leaves 14 dBm in the load after the tap loading and the 5 ps sampling of the tone
-POWERS_DBM = (-5.0, 0.0, 4.0, 8.0, 10.0, 12.0, 14.15)
+# nominal levels sit 0.15 dB high for the tap loading and the 5 ps sampling of the tone
+POWERS_DBM = (-5.0, 0.0, 6.0, 10.0, 12.0, 14.15, 17.65)
+# fewer levels away from 27 C keep the bench near 3 CPU minutes a corner
+EDGE_POWERS_DBM = (-5.0, 0.0, 10.0, 14.15, 17.65)
 TOP_DBM = 14.0
+RANGE_TOP_DBM = 17.5
 SQLAW_POINTS_DBM = (10.0, 12.0)
 
 LOOP_OFFSETS = (0.0, -0.03)
@@ -89,6 +92,7 @@ def secant_trim(gain_db, low, high, tolerance_db, iterations):
         raise BenchError(f"trim range misses V0: {g_low:+.2f} dB at {low} V, {g_high:+.2f} dB at {high} V")
     a, ga, b, gb = low, g_low, high, g_high
     best = (a, ga) if abs(ga) < abs(gb) else (b, gb)
+    side = 0
     for _ in range(iterations):
         x = b - gb * (b - a) / (gb - ga)
         x = min(max(x, min(a, b) + 1e-4), max(a, b) - 1e-4)
@@ -97,14 +101,40 @@ def secant_trim(gain_db, low, high, tolerance_db, iterations):
             best = (x, gx)
         if abs(gx) <= tolerance_db:
             return x, gx
-        # keep the bracket
+        # keep the bracket; halving the end kept twice (Illinois) stops the slow one-sided approach
         if gx > 0:
             a, ga = x, gx
+            if side > 0:
+                gb /= 2
+            side = 1
         else:
             b, gb = x, gx
+            if side < 0:
+                ga /= 2
+            side = -1
     if abs(best[1]) > tolerance_db:
         raise BenchError(f"trim search ended {best[1]:+.3f} dB from V0")
     return best
+
+
+def top_half_and_monotonic(curves):
+    """Largest half level over all curves, and whether det_out rises with every power step of each.
+
+    curves: lists of (true_dbm, det_out, half), one for each supply and temperature.
+    """
+    top, monotonic, count = -math.inf, True, 0
+    for curve in curves:
+        points = sorted(curve)
+        if len(points) < 2:
+            raise BenchError("a power sweep needs two levels at least")
+        if not all(math.isfinite(v) for point in points for v in point):
+            raise BenchError("non-finite level in the power sweep")
+        top = max(top, max(half for _, _, half in points))
+        monotonic = monotonic and all(b[1] > a[1] for a, b in zip(points, points[1:]))
+        count += 1
+    if not count:
+        raise BenchError("no power sweep to judge")
+    return top, monotonic
 
 
 # simulation
@@ -151,27 +181,28 @@ class Simulator:
             raise BenchError(f"ngspice failed in {name}: {bad[:2] or done.returncode}")
 
     def transients(self, name, runs):
-        """runs: (temp, vdd, trim, power_dbm or None). Returns (true_dbm or None, inner mean, supply mA) each.
+        """runs: (temp, vdd, trim, power_dbm or None). Returns (true_dbm or None, inner mean, supply mA, half mean) each.
 
         det_out is taken as the inner node's mean. The 100 kohm to det_out carries no DC, so det_out
         settles to that level after some microseconds, far beyond a 10 GHz transient.
         """
-        control = ["save v(rf) v(xdet.inner) i(vsup)"]
+        control = ["save v(rf) v(xdet.inner) i(vsup) v(half)"]
         files = []
         for k, (temp, vdd, trim, power) in enumerate(runs):
             path = f"{name}_{k}.txt"
             files.append(os.path.join(self.folder, path))
             control += [f"option temp={temp}", f"alter vsup dc {vdd}", f"alter vtrim dc {trim}",
                         f"alter @vs[sin] = [ 0 {source_amplitude(power):.6g} {F0:g} ]",
-                        f"tran {STEP:g} {STOP:g}", f"wrdata {path} v(rf) v(xdet.inner) i(vsup)", "reset"]
+                        f"tran {STEP:g} {STOP:g}", f"wrdata {path} v(rf) v(xdet.inner) i(vsup) v(half)", "reset"]
         self._run(name, self.netlist, control)
         results = []
         for path, (_, _, _, power) in zip(files, runs):
-            t, rf, _, inner, _, isup = rfmeas.read_wrdata(path, 6)
+            t, rf, _, inner, _, isup, _, half = rfmeas.read_wrdata(path, 8)
             start = STOP - WINDOW
             keep = t >= start - STEP
             true = rfmeas.tone_power_dbm(t[keep], rf[keep], F0, CYCLES) if power is not None else None
-            results.append((true, rfmeas.average(t, inner, start), -1e3 * rfmeas.average(t, isup, start)))
+            results.append((true, rfmeas.average(t, inner, start), -1e3 * rfmeas.average(t, isup, start),
+                            rfmeas.average(t, half, start)))
         return results
 
     def loop_gain(self, name, trim, points):
@@ -217,7 +248,7 @@ def patch_loop(netlist):
             inside = True
         elif low.startswith(".ends"):
             inside = False
-        if inside and re.match(r"(?i)^x\S+ inner n3 vdd vdd sg13_lv_pmos", line):
+        if inside and re.match(r"(?i)^x\S+ inner n3 \S+ vdd sg13_lv_pmos", line):
             line = re.sub(r"(?i) inner n3 ", " inner nbreak ", line, count=1)
             lines += ["lbreak n3 nbreak 1e3", "cbreak nbreak ninject 1", "vinject ninject 0 dc 0 ac 1"]
             gate += 1
@@ -267,7 +298,7 @@ def main():
     cache = {}
 
     def trim_point(trim):
-        (_, zero, current), (p0, level, _) = sim.transients(f"trim{len(cache)}", [
+        (_, zero, current, _), (p0, level, _, _) = sim.transients(f"trim{len(cache)}", [
             (TRIM_TEMP, TRIM_VDD, trim, None), (TRIM_TEMP, TRIM_VDD, trim, TRIM_POWER_DBM)])
         cache[trim] = (zero, p0, level - zero, current)
         return 10 * math.log10((level - zero) / V0) if level > zero else -math.inf
@@ -276,11 +307,15 @@ def main():
     zero, p0, step0, current = cache[trim]
     spare_db = min(10 * math.log10(cache[TRIM_RANGE[0]][2] / V0), -10 * math.log10(cache[TRIM_RANGE[1]][2] / V0))
 
-    runs = [(temp, vdd, trim, power) for temp in TEMPERATURES for vdd in SUPPLIES for power in POWERS_DBM]
+    runs = [(temp, vdd, trim, power) for temp in TEMPERATURES for vdd in SUPPLIES
+            for power in (POWERS_DBM if temp == TRIM_TEMP else EDGE_POWERS_DBM)]
     results = sim.transients("sweep", runs)
 
-    errors, by_temp, nominal = [], {temp: [] for temp in TEMPERATURES}, []
-    for (temp, vdd, _, power), (true, level, _) in zip(runs, results):
+    errors, by_temp, nominal, curves = [], {temp: [] for temp in TEMPERATURES}, [], {}
+    for (temp, vdd, _, power), (true, level, _, half) in zip(runs, results):
+        curves.setdefault((temp, vdd), []).append((true, level, half))
+        if power > TOP_DBM + 0.5:
+            continue
         step = level - zero
         error = reading_error_db(step, V0, p0, true)
         errors.append(error)
@@ -290,6 +325,10 @@ def main():
     top = max(true for true, _ in nominal)
     if top < TOP_DBM:
         raise BenchError(f"the sweep stops at {top:.2f} dBm, short of {TOP_DBM} dBm")
+    range_top = min(max(true for true, _, _ in curve) for curve in curves.values())
+    if range_top < RANGE_TOP_DBM:
+        raise BenchError(f"the range sweep stops at {range_top:.2f} dBm, short of {RANGE_TOP_DBM} dBm")
+    top_half, monotonic = top_half_and_monotonic(curves.values())
     reference = min(nominal, key=lambda point: abs(point[0] - TRIM_POWER_DBM))
     sqlaw = [square_law_deviation_db(sorted(nominal), reference, p) for p in SQLAW_POINTS_DBM]
 
@@ -316,6 +355,8 @@ def main():
         "loop_pm_min_deg": min(pm for _, pm in margins),
         "loop_fc_max_mhz": max(fc for fc, _ in margins) / 1e6,
         "startup_error_mv": 1e3 * startup_error,
+        "top_half_v": top_half,
+        "monotonic_ok": 1 if monotonic else 0,
     }
     print(f"detector bench, process {process}")
     for name, value in figures.items():

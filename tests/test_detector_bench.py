@@ -117,6 +117,44 @@ def test_trim_search_fails_when_the_range_misses_v0():
         bench.secant_trim(lambda trim: trim - 0.6, 0.0, 1.2, 0.01, 8)
 
 
+def test_trim_search_closes_in_from_both_sides_on_a_curved_gain():
+    calls = []
+
+    def gain(trim):
+        calls.append(trim)
+        return 10 * math.log10(16.0 * math.exp(-3.0 * trim) + 6.0) - 10 * math.log10(8.5)
+
+    trim, residual = bench.secant_trim(gain, 0.0, 1.2, 0.02, 8)
+    assert abs(residual) <= 0.02
+    assert len(calls) <= 8
+
+
+# range and monotonic check
+
+def test_top_half_and_monotonic_of_rising_curves():
+    curves = [[(-5.0, 0.14, 0.07), (0.0, 0.16, 0.08), (17.5, 0.62, 0.31)],
+              [(0.0, 0.15, 0.075), (-5.0, 0.13, 0.065), (17.5, 0.66, 0.33)]]
+    top, monotonic = bench.top_half_and_monotonic(curves)
+    assert top == pytest.approx(0.33)
+    assert monotonic
+
+
+def test_top_half_and_monotonic_flags_a_flat_or_falling_step():
+    flat = [[(-5.0, 0.14, 0.07), (0.0, 0.14, 0.07)]]
+    falling = [[(-5.0, 0.14, 0.07), (0.0, 0.16, 0.08)], [(14.0, 0.6, 0.3), (17.5, 0.59, 0.295)]]
+    assert not bench.top_half_and_monotonic(flat)[1]
+    assert not bench.top_half_and_monotonic(falling)[1]
+
+
+def test_top_half_and_monotonic_rejects_short_empty_and_bad_sweeps():
+    with pytest.raises(BenchError):
+        bench.top_half_and_monotonic([])
+    with pytest.raises(BenchError):
+        bench.top_half_and_monotonic([[(0.0, 0.1, 0.05)]])
+    with pytest.raises(BenchError):
+        bench.top_half_and_monotonic([[(0.0, 0.1, 0.05), (5.0, float("nan"), 0.06)]])
+
+
 # loop gain
 
 def test_loop_margin_of_a_two_pole_loop():
