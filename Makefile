@@ -6,7 +6,7 @@ LEAF_CELLS := driver_core power_core detector threshold_select comparator
 NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/hyaxbandpa.toml
 
-.PHONY: all netlist test signoff pending check main clean
+.PHONY: all netlist test signoff pending check main plots clean
 
 all: netlist
 
@@ -35,6 +35,10 @@ main: netlist
 
 check: netlist test
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+# README plots from the last signoff run; RUN names that run in the titles
+plots:
+	python3 doc/plots.py build/signoff/hyaxbandpa "$(RUN)"
 
 clean:
 	rm -rf build

@@ -6,9 +6,15 @@ hyaxbandpa whole circuit, 0 dBm tester tone at 10 GHz, enables, clock and compar
 .param pin_dbm = 0
 * available power of a source of peak EMF vs behind 50 ohm is vs^2 / 400
 .param vs_peak = {sqrt(400 * 1e-3 * 10 ** (pin_dbm / 10))}
-.param trim_v = 0.6
-.param vth_lo_v = 0.1
-.param vth_hi_v = 0.3
+* tester settings from the detector's trim at tt: trim voltage, zero level and the 0 dBm step
+.param trim_v = 0.4766
+.param zero_v = 0.1326
+.param v0_v = 0.02326
+* vth_lo stands for 8 dBm on the half scale; vth_hi sits at the top of the comparator's input range,
+* which the detector reaches at about 13.8 dBm
+.param p_lo_dbm = 8
+.param vth_lo_v = {(zero_v + v0_v * 10 ** (p_lo_dbm / 10)) / 2}
+.param vth_hi_v = 0.345
 
 xdut rf_in rf_out vdd_chip 0 iref_drv iref_pwr en_drv en_pwr det_trim det_out
 + vth_lo vth_hi th_sel clk cmp_out hyaxbandpa

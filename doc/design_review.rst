@@ -37,7 +37,9 @@ of ``signoff/hyaxbandpa.toml``.
        transformer_inter setting its load so that the driver's own 1 dB point
        clears the needed drive by 2 dB.
      - ``power`` prints ``pinter_dbm`` and ``driver_comp_db``; rows
-       ``dr2_driver_compression`` and ``op1db``.
+       ``dr2_driver_compression`` and ``op1db``. The driver's compression is
+       still above 0.5 dB at ss_cold and ff_cold, which signoff/pending
+       lists.
    * - DR3
      - The mirror's diode device sits near 0.55 V of drain voltage while the
        pair sits at vdd. DIBL lowers the pair's threshold by about 33 mV and it
@@ -51,8 +53,9 @@ of ``signoff/hyaxbandpa.toml``.
      - Driven straight from rf_out, the detector gate swings 1.26 V at 12 dBm.
        The device cuts off on negative peaks and reads 1.1 to 2.8 dB low.
      - critical
-     - Capacitive tap of about 1:4 with under 90 fF in series, and an
-       overdrive that keeps the device on up to 14 dBm.
+     - A capacitive tap of 45 fF in series (1:9, smaller than the planned
+       1:4, which would swing the gate 0.4 V at 14 dBm), so the detector
+       device stays on up to 14 dBm.
      - ``detector`` prints the square-law deviation at 10 and 12 dBm; rows
        ``dr4_square_law_10dbm``, ``dr4_square_law_12dbm``,
        ``detector_error``.
@@ -61,9 +64,14 @@ of ``signoff/hyaxbandpa.toml``.
        resistor loses about 1.85 dB from 27 to 85 C and gains about 1.8 dB at
        -20 C.
      - critical
-     - Conversion gain made independent of mobility.
-     - ``detector`` prints the error at -20, 27 and 85 C; rows
-       ``dr5_error_cold``, ``dr5_error_hot``, ``detector_error``.
+     - A balancing loop sets the output from the RF swing and the device's
+       overdrive, which a temperature-tracking gate bias holds, so mobility
+       drops out. The loop's phase margin and the bias cell's start-up are
+       shown.
+     - ``detector`` prints the error at -20, 27 and 85 C, the loop's phase
+       margin and the start-up error; rows ``dr5_error_cold``,
+       ``dr5_error_hot``, ``dr5_loop_phase_margin``, ``dr5_bias_startup``,
+       ``detector_error``.
    * - DR6
      - Small detector and replica devices give an offset of about half the
        -5 dBm signal per sigma, so a -1 sigma part reads -7.2 dBm after the
