@@ -132,10 +132,14 @@ of ``signoff/hyaxbandpa.toml``.
        passes.
      - major
      - The whole-circuit bench reads cmp_out at each threshold, with vth_lo
-       below and vth_hi above the output's level.
+       at 8 dBm and vth_hi at the top of the comparator's input range.
      - ``top`` prints ``cmp_lo_ok`` and ``cmp_hi_ok``; rows ``r1_cmp_low``,
-       ``r1_cmp_high`` at every corner. The sequencer's pass, fail and done
-       bits are not built yet.
+       ``r1_cmp_high`` at every corner. Still open at tt and ff_cold: the
+       0 dBm tone saturates the output above the detector level that the
+       comparator's range reaches, so no threshold sits above it; rows
+       ``detector_half_range`` and ``detector_monotonic`` measure the
+       detector's scale. The sequencer's pass, fail and done bits are not
+       built yet.
    * - R2
      - With 20 pF of tester load straight on det_out, the detector's output
        resistance gives 110 ns of settling, so the first comparison reads up to
@@ -149,10 +153,11 @@ of ``signoff/hyaxbandpa.toml``.
      - OP1dB at the fast corner can reach 12 to 13.3 dBm, above the 12 dBm for
        which the detector was planned and tested.
      - major
-     - The detector is designed for 14 dBm and its bench sweeps to 14 dBm and
-       fails if it stops short.
+     - The detector is designed for 14 dBm. Its bench judges accuracy to
+       14 dBm, sweeps on to 17.5 dBm for range and monotonicity, and fails
+       if it stops short.
      - ``detector``; row ``r3_op1db_in_detector_range`` holds OP1dB at or
-       below 14 dBm at every corner.
+       below 14 dBm at every corner (11.5 dBm at most).
    * - R4
      - Reading det_zero again at each temperature and supply adds a
        calibration that the specification does not allow, and hides the
