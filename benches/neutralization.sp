@@ -24,8 +24,8 @@ rpwr_n pwr_bias pwr_gn 1k
 * driver pair copy, differential 50 ohm ports through bias tees
 xmd1 dd1 gd1 0 0 sg13_lv_nmos w=96u l=0.13u ng=48
 xmd2 dd2 gd2 0 0 sg13_lv_nmos w=96u l=0.13u ng=48
-xcd1 dd1 gd2 cap_cmim w={side_drv} l={side_drv} m=1
-xcd2 dd2 gd1 cap_cmim w={side_drv} l={side_drv} m=1
+xcd1 dd1 gd2 cap_cmim w={side_drv} l={side_drv}
+xcd2 dd2 gd1 cap_cmim w={side_drv} l={side_drv}
 lgd1 drv_bias gd1 1u
 lgd2 drv_bias gd2 1u
 ldd1 vdd dd1 1u
@@ -42,8 +42,8 @@ vp4 p4 0 dc 0 ac 1 portnum 4 z0 25
 * power pair copy
 xmp1 pd1 pg1 0 0 sg13_lv_nmos w=160u l=0.13u ng=80
 xmp2 pd2 pg2 0 0 sg13_lv_nmos w=160u l=0.13u ng=80
-xcp1 pd1 pg2 cap_cmim w={side_pwr} l={side_pwr} m=1
-xcp2 pd2 pg1 cap_cmim w={side_pwr} l={side_pwr} m=1
+xcp1 pd1 pg2 cap_cmim w={side_pwr} l={side_pwr}
+xcp2 pd2 pg1 cap_cmim w={side_pwr} l={side_pwr}
 lpg1 pwr_bias pg1 1u
 lpg2 pwr_bias pg2 1u
 lpd1 vdd pd1 1u

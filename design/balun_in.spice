@@ -20,10 +20,10 @@ Kps0 Lpri Lsec_p 0.6915
 Kps1 Lpri Lsec_n 0.6915
 
 * tuning
-Xtune_pri rf vss cap_cmim w=12.839u l=12.839u m=1
-Xtune_sec gp gn cap_cmim w=8.381u l=8.381u m=1
+Xtune_pri rf vss cap_cmim w=12.839u l=12.839u
+Xtune_sec gp gn cap_cmim w=8.381u l=8.381u
 
 * gate tap decoupling, damped
-Xtap_c ct tap_m cap_cmim w=31.6u l=31.6u m=1
-Xtap_r tap_m vss vss rppd w=20u l=0.5u m=1 b=0
+Xtap_c ct tap_m cap_cmim w=31.6u l=31.6u
+Xtap_r tap_m vss vss rppd w=20u l=0.5u b=0
 .ends balun_in

@@ -20,6 +20,6 @@ Kps0 Lpri_p Lsec 0.6915
 Kps1 Lpri_n Lsec 0.6915
 
 * tuning
-Xtune_pri dp dn cap_cmim w=6.870u l=6.870u m=1
-Xtune_sec rf vss cap_cmim w=14.523u l=14.523u m=1
+Xtune_pri dp dn cap_cmim w=6.870u l=6.870u
+Xtune_sec rf vss cap_cmim w=14.523u l=14.523u
 .ends balun_out

@@ -28,6 +28,6 @@ Kps3 Lpri_n Lsec_n 0.6375
 * the pair capacitances tune both windings, so no tuning capacitor is placed
 
 * gate tap decoupling, damped
-Xtap_c ct tap_m cap_cmim w=31.6u l=31.6u m=1
-Xtap_r tap_m vss vss rppd w=20u l=0.5u m=1 b=0
+Xtap_c ct tap_m cap_cmim w=31.6u l=31.6u
+Xtap_r tap_m vss vss rppd w=20u l=0.5u b=0
 .ends transformer_inter
