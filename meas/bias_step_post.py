@@ -3,7 +3,6 @@
 import os
 import sys
 
-import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeas  # noqa: E402
@@ -35,12 +34,11 @@ def figures(t, en_drv, en_pwr, drv_id, pwr_id, vdd):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
+    folder = rfmeas.run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
     columns = rfmeas.read_wrdata(os.path.join(folder, "bias_step.txt"), 5)
-    for name, value in figures(*columns, vdd).items():
-        print(f"{name} = {value:.6g}")
+    return figures(*columns, vdd)
 
 
 if __name__ == "__main__":
-    main()
+    rfmeas.run_post(main, "bias_step_post")

@@ -32,18 +32,16 @@ def error_m5dbm_db(zero, trim_point, low_point):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
+    folder = rfmeas.run_folder()
     _, zero = level(os.path.join(folder, "det_zero.txt"))
     trim_point = level(os.path.join(folder, "det_0dbm.txt"))
     low_point = level(os.path.join(folder, "det_m5dbm.txt"))
-    print(f"det_zero_v = {zero:.6g}")
-    print(f"det_step_0dbm_v = {trim_point[1] - zero:.6g}")
-    print(f"det_error_m5dbm_db = {error_m5dbm_db(zero, trim_point, low_point):.6g}")
+    return {
+        "det_zero_v": zero,
+        "det_step_0dbm_v": trim_point[1] - zero,
+        "det_error_m5dbm_db": error_m5dbm_db(zero, trim_point, low_point),
+    }
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (rfmeas.MeasurementError, OSError, KeyError) as error:
-        print(f"detector mismatch post failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    rfmeas.run_post(main, "detector_mismatch_post")

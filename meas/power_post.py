@@ -3,10 +3,10 @@
 import glob
 import os
 import re
-import sys
 
 import numpy as np
 
+import rfmeas
 from rfmeas import (MeasurementError, available_power_dbm, average, interpolate, op1db, pae_pct,
                     read_wrdata, tone_phasor, tone_power_dbm)
 
@@ -76,13 +76,8 @@ def figures(s):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    for name, value in figures(sweep(folder)).items():
-        print(f"{name} = {value:.4g}")
+    return figures(sweep(rfmeas.run_folder()))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"power_post: {error}")
+    rfmeas.run_post(main, "power_post")

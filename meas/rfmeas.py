@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -252,3 +253,23 @@ def sample(t, v, at):
     if not t[0] <= at <= t[-1]:
         raise MeasurementError(f"{at:g} s lies outside the record")
     return float(np.interp(at, t, v))
+
+
+# post scripts
+
+def run_folder():
+    """The signoff run folder that a post script reads; a missing one is an error."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        raise MeasurementError("SIGNOFF_DIR does not name a run folder")
+    return folder
+
+
+def run_post(main, name):
+    """Print the figures that main() returns as 'name = value' lines; any failure exits non-zero."""
+    try:
+        figures = main()
+    except (MeasurementError, OSError, KeyError, ValueError) as error:
+        sys.exit(f"{name}: {error}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")

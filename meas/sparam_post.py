@@ -2,10 +2,10 @@
 
 import math
 import os
-import sys
 
 import numpy as np
 
+import rfmeas
 from rfmeas import MeasurementError, band_max, band_min, mu_edwards_sinsky, read_wrdata, rollett_k
 
 
@@ -36,16 +36,11 @@ def figures(freq, s11, s12, s21, s22):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    freq, s = sparams(os.path.join(folder, "sparam.txt"))
+    freq, s = sparams(os.path.join(rfmeas.run_folder(), "sparam.txt"))
     if freq[0] > 1e9 * (1 + 1e-9) or freq[-1] < 30e9 * (1 - 1e-9):
         raise MeasurementError("the sweep does not cover 1 to 30 GHz")
-    for name, value in figures(freq, *s).items():
-        print(f"{name} = {value:.4g}")
+    return figures(freq, *s)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"sparam_post: {error}")
+    rfmeas.run_post(main, "sparam_post")

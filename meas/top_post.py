@@ -34,12 +34,11 @@ def figures(t, rf_out, cmp_out, clk, vdd):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
+    folder = rfmeas.run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
     t, rf_out, cmp_out, clk = rfmeas.read_wrdata(os.path.join(folder, "top_wave.txt"), 4)
-    for name, value in figures(t, rf_out, cmp_out, clk, vdd).items():
-        print(f"{name} = {value:.6g}")
+    return figures(t, rf_out, cmp_out, clk, vdd)
 
 
 if __name__ == "__main__":
-    main()
+    rfmeas.run_post(main, "top_post")

@@ -250,3 +250,30 @@ def test_sample_inside_and_outside():
     assert rfmeas.sample([0.0, 1.0], [0.0, 1.2], 0.25) == pytest.approx(0.3)
     with pytest.raises(MeasurementError):
         rfmeas.sample([0.0, 1.0], [0.0, 1.2], 1.5)
+
+
+# post scripts
+
+def test_run_folder_must_exist(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasurementError):
+        rfmeas.run_folder()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "gone"))
+    with pytest.raises(MeasurementError):
+        rfmeas.run_folder()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert rfmeas.run_folder() == str(tmp_path)
+
+
+def test_run_post_prints_figures(capsys):
+    rfmeas.run_post(lambda: {"pout_dbm": 14.0964, "cmp_lo_ok": 1}, "test")
+    assert capsys.readouterr().out.splitlines() == ["pout_dbm = 14.0964", "cmp_lo_ok = 1"]
+
+
+def test_run_post_fails_on_a_measurement_error(capsys):
+    def broken():
+        raise MeasurementError("no tone")
+    with pytest.raises(SystemExit) as stop:
+        rfmeas.run_post(broken, "test")
+    assert stop.value.code == "test: no tone"
+    assert capsys.readouterr().out == ""
