@@ -1,13 +1,13 @@
 * coupled windings, 0.5 ohm per nH in series and Q = 10 at 10 GHz each; halves of a tapped winding couple at 0.7
 .subckt transformer_inter dp dn vdd gp gn ct vss
 
-* primary, tapped at vdd
+* primary, tapped
 Lpri_p dp pri_p_i 0.22471n
-Rpri_p pri_p_i vdd 0.191
-Rqpri_p dp vdd 260.77
-Lpri_n vdd pri_n_i 0.22471n
+Rpri_p pri_p_i tap 0.191
+Rqpri_p dp tap 260.77
+Lpri_n tap pri_n_i 0.22471n
 Rpri_n pri_n_i dn 0.191
-Rqpri_n vdd dn 260.77
+Rqpri_n tap dn 260.77
 Kpri Lpri_p Lpri_n 0.7
 
 * secondary, tapped
@@ -27,7 +27,21 @@ Kps3 Lpri_n Lsec_n 0.6375
 
 * the pair capacitances tune both windings, so no tuning capacitor is placed
 
+* drain tap lead to the supply bus, about 450 um
+Llead tap lead_i 0.45n
+Rlead lead_i vdd 0.225
+
+* 2f0 trap: the drains' common mode sees L(1-k)/2 = 34 pH down to the tap, which this 2 pF
+* (with the lead beside it) brings to series resonance at 20 GHz; 2.5 ohm keeps it damped
+Xtrap_c tap trap_m cap_cmim w=36.5u l=36.5u
+Xtrap_r trap_m vss vss rppd w=80u l=0.5u b=0
+
 * gate tap decoupling, damped
 Xtap_c ct tap_m cap_cmim w=31.6u l=31.6u
 Xtap_r tap_m vss vss rppd w=20u l=0.5u b=0
+
+* gate damping, about 790 ohm a side: the worst-case MIM over-neutralizes the power pair at the
+* slow corners, and this loss holds K above 2 there at 1.32 V for 0.7 dB of gain
+Xdamp_p gp ct vss rppd w=1u l=2.8u b=0
+Xdamp_n gn ct vss rppd w=1u l=2.8u b=0
 .ends transformer_inter

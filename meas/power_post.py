@@ -25,6 +25,7 @@ def level_figures(w):
     t = w["t"]
     window = t[-1] - CYCLES / F0
     phasor = lambda name: tone_phasor(t, w[name], F0, CYCLES)
+    second = lambda wave: abs(tone_phasor(t, wave, 2 * F0, 2 * CYCLES))
     pin = available_power_dbm(abs(phasor("src")))
     pout = tone_power_dbm(t, w["rf_out"], F0, CYCLES)
     # the references are drawn from vdd as well
@@ -49,6 +50,10 @@ def level_figures(w):
         "driver_gain_db": 20 * np.log10(abs(drain) / abs(gate)),
         "vd_drop_mv": 1e3 * (average(t, w["vdd_chip"], window) - drain_dc),
         "vds_peak": float(max(w["pwr_dp"][last].max(), w["pwr_dn"][last].max())),
+        # even harmonics are common mode: the drains' mean, and what reaches the rail
+        "vdd_2f0_mv": 1e3 * second(w["vdd_chip"]),
+        "drv_cm_2f0_mv": 1e3 * second(0.5 * (w["drv_dp"] + w["drv_dn"])),
+        "pwr_cm_2f0_mv": 1e3 * second(0.5 * (w["pwr_dp"] + w["pwr_dn"])),
     }
 
 
@@ -72,6 +77,10 @@ def figures(s):
         "pinter_dbm": at_1db("pinter_dbm"),
         "driver_comp_db": float(s["driver_gain_db"][0]) - at_1db("driver_gain_db"),
         "vd_drop_mv": at_1db("vd_drop_mv"),
+        "vds_op1db_v": at_1db("vds_peak"),
+        "vdd_20g_mv": at_1db("vdd_2f0_mv"),
+        "drv_cm_20g_mv": at_1db("drv_cm_2f0_mv"),
+        "pwr_cm_20g_mv": at_1db("pwr_cm_2f0_mv"),
     }
 
 

@@ -35,6 +35,19 @@ def level_record(vs_peak, vout_peak, supply_a):
     return w
 
 
+def add_second_harmonic(w, rail_v, drv_cm_v, pwr_cm_v):
+    t = w["t"]
+    second = lambda amplitude: amplitude * np.cos(4 * np.pi * F0 * t + 0.3)
+    w["vdd_chip"] = w["vdd_chip"] + second(rail_v)
+    # common mode on both drains, and an odd part that the mean must cancel
+    for side in ("p", "n"):
+        w["drv_d" + side] = w["drv_d" + side] + second(drv_cm_v)
+        w["pwr_d" + side] = w["pwr_d" + side] + second(pwr_cm_v)
+    w["pwr_dp"] = w["pwr_dp"] + second(0.05)
+    w["pwr_dn"] = w["pwr_dn"] - second(0.05)
+    return w
+
+
 def test_one_level():
     # 0.2 V EMF is -10 dBm available; 1 V across 50 ohm is 10 dBm
     level = power_post.level_figures(level_record(0.2, 1.0, 20e-3))
@@ -47,6 +60,16 @@ def test_one_level():
     assert level["driver_gain_db"] == pytest.approx(20 * math.log10(4.0), abs=0.01)
     assert level["vd_drop_mv"] == pytest.approx(10.0, abs=0.01)
     assert level["vds_peak"] == pytest.approx(1.98, abs=1e-3)
+    assert level["vdd_2f0_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_second_harmonic():
+    level = power_post.level_figures(add_second_harmonic(level_record(0.2, 1.0, 20e-3), 0.02, 0.03, 0.15))
+    assert level["vdd_2f0_mv"] == pytest.approx(20.0, rel=3e-3)
+    assert level["drv_cm_2f0_mv"] == pytest.approx(30.0, rel=3e-3)
+    assert level["pwr_cm_2f0_mv"] == pytest.approx(150.0, rel=3e-3)
+    # the fundamental is differential and leaves the mean untouched
+    assert level["pout"] == pytest.approx(10.0, abs=0.01)
 
 
 def sweep(order=1):
@@ -58,6 +81,9 @@ def sweep(order=1):
         "pin": pin, "pout": pin + gain, "pae": pae, "vds_peak": vds,
         "pinter_dbm": pin + 10, "driver_gain_db": np.array([12.0, 12.0, 11.9, 11.7, 11.0]),
         "vd_drop_mv": np.array([5.0, 5.0, 6.0, 8.0, 12.0]),
+        "vdd_2f0_mv": np.array([0.1, 1.0, 10.0, 24.0, 60.0]),
+        "drv_cm_2f0_mv": np.array([0.1, 1.0, 5.0, 12.0, 30.0]),
+        "pwr_cm_2f0_mv": np.array([0.2, 2.0, 50.0, 90.0, 200.0])[::order],
     }
 
 
@@ -72,6 +98,11 @@ def test_sweep_figures(order):
     assert result["pinter_dbm"] == pytest.approx(5.0)
     assert result["driver_comp_db"] == pytest.approx(0.3)
     assert result["vd_drop_mv"] == pytest.approx(8.0)
+    # at OP1dB, not the top of the sweep
+    assert result["vds_op1db_v"] == pytest.approx(2.0 if order == 1 else 1.4)
+    assert result["vdd_20g_mv"] == pytest.approx(24.0)
+    assert result["drv_cm_20g_mv"] == pytest.approx(12.0)
+    assert result["pwr_cm_20g_mv"] == pytest.approx(90.0 if order == 1 else 2.0)
 
 
 def test_missing_levels_fail(tmp_path):

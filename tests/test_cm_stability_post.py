@@ -1,0 +1,69 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "meas"))
+import cm_stability_post as post  # noqa: E402
+from rfmeas import MeasurementError  # noqa: E402
+
+STEP = 2e-12
+T = np.arange(0, 23e-9 + STEP / 2, STEP)
+
+
+def ringing(start, tau, freq=3.3e9, amplitude=0.1):
+    """A kick response from start: a sine at freq whose envelope is exp(-(t - start) / tau)."""
+    after = np.clip(T - start, 0, None)
+    return np.where(T >= start, amplitude * np.exp(-after / tau) * np.sin(2 * math.pi * freq * after), 0.0)
+
+
+def tone_residue():
+    return 0.005 * np.cos(2 * math.pi * 20e9 * T + 0.4) + 0.002 * np.cos(2 * math.pi * 10e9 * T)
+
+
+def test_period_average_removes_the_tone():
+    t, v = post.period_average(T, 0.3 + tone_residue(), 1 / post.F0)
+    assert np.ptp(v) < 1e-9
+    assert v.mean() == pytest.approx(0.3)
+    assert t[0] == pytest.approx(100e-12 - STEP)
+
+
+def test_decay_of_known_envelopes():
+    drv = ringing(3e-9, 2e-9) + tone_residue()
+    pwr = ringing(13e-9, 8e-9) + tone_residue()
+    result = post.figures(T, drv, pwr)
+    # the envelope falls by exp(-7 ns / tau) from the start of the early window to that of the late one
+    assert result["drv_cm_decay_tone"] == pytest.approx(math.exp(-7 / 2), rel=0.25)
+    assert result["pwr_cm_decay_tone"] == pytest.approx(math.exp(-7 / 8), rel=0.25)
+
+    # swapped stages give swapped figures
+    swapped = post.figures(T, ringing(3e-9, 8e-9), ringing(13e-9, 2e-9))
+    assert swapped["drv_cm_decay_tone"] > 10 * swapped["pwr_cm_decay_tone"]
+
+
+def test_growing_response_reads_above_one():
+    growing = ringing(13e-9, -20e-9)
+    result = post.figures(T, ringing(3e-9, 2e-9), growing)
+    assert result["pwr_cm_decay_tone"] > 1
+
+
+def test_bad_inputs_fail(tmp_path, monkeypatch):
+    with pytest.raises(MeasurementError):
+        post.figures(T, np.zeros_like(T), ringing(13e-9, 2e-9))
+    uneven = T.copy()
+    uneven[100:] += 0.5e-12
+    with pytest.raises(MeasurementError):
+        post.period_average(uneven, np.zeros_like(T), 1 / post.F0)
+    with pytest.raises(MeasurementError):
+        post.period_average(T, np.zeros_like(T), 101.1e-12)
+    short = T < 12e-9
+    with pytest.raises(MeasurementError):
+        post.figures(T[short], ringing(3e-9, 2e-9)[short], ringing(13e-9, 2e-9)[short])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        post.main()
+    (tmp_path / "cm_kick_tone.txt").write_text("0 1\n1 2\n")
+    with pytest.raises(MeasurementError):
+        post.main()

@@ -1,0 +1,18 @@
+# Driver compression at the power stage's OP1dB
+
+## What failed
+
+The driver's own gain had fallen by 0.63 dB at ss_cold and 0.69 dB at ff_cold at the amplifier's OP1dB, against 0.5 dB (power bench, release 1 schematic, 099ca29). With the interstage gate damping added it was 0.52 dB at ss_hot as well.
+
+## Attempts
+
+Every figure is the power bench on the schematic (`signoff sim signoff/hyaxbandpa.toml power --corner C`), in scratch copies of the tree with the interstage gate damping in place. driver_comp_db is given at ss_cold, ff_cold and ss_hot.
+
+1. Interstage primary inductance 0.8 times, resonance left to move up: 0.25, 0.21 and 0.34 dB, but S21 at tt fell by 2.4 dB, which leaves about 11.4 dB at ss_hot against 12. Rejected.
+2. The same primary with a cap_cmim across it to bring the resonance back to 10 GHz: 0.89, 0.91 and 0.74 dB. S21 rose, but the interstage no longer sits high enough for the power pair's growing gate capacitance to pull it in, so the driver compresses sooner. Rejected.
+3. Driver current raised by a fifth (bias diode 10 um instead of 12 um, quiescent power 24.0 mW): 0.82, 0.77 and 0.72 dB. Worse, which showed that the driver was not running out of current.
+4. The 2f0 traps at the drain taps (doc/notes/drain_tap_trap.md): 0.15, 0.15 and 0.20 dB, and 0.03 dB at tt. Kept.
+
+## Cause
+
+The driver's drains carried about 100 mV of common mode at 20 GHz at OP1dB. On one half of each cycle it adds to the differential swing and drives the pair toward triode, which shows up as compression of the driver's differential gain. Trapping the common mode at the drain tap takes it away.
