@@ -1,5 +1,6 @@
 """Detector bench: trim at 0 dBm, 27 C and 1.2 V, then the reading error over supply, temperature and power."""
 
+import collections
 import math
 import os
 import re
@@ -41,6 +42,9 @@ STARTUP_STOP = 1e-6
 
 class BenchError(RuntimeError):
     pass
+
+
+Trim = collections.namedtuple("Trim", "trim residual zero p0 step current spare_db")
 
 
 # measurements
@@ -161,24 +165,29 @@ cout out 0 20p
 """
 
 
+def run_deck(folder, name, text):
+    """Write name.sp in folder and run it in ngspice; an error, a stalled step or a bad exit fails."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    bad = [line.strip() for line in output.splitlines()
+           if re.match(r"\s*(Error|Fatal)\b", line) or "Timestep too small" in line or "aborted" in line]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name}: {bad[:2] or done.returncode}")
+
+
 class Simulator:
     def __init__(self, folder, header, netlist):
         self.folder, self.header, self.netlist = folder, header, netlist
 
     def _run(self, name, body, control, fixture=FIXTURE):
-        deck = os.path.join(self.folder, f"{name}.sp")
         text = [f"* detector bench: {name}", f'.include "{self.header}"', f'.include "{body}"', fixture,
                 ".options method=gear", ".control", *control, ".endc", ".end"]
-        with open(deck, "w") as handle:
-            handle.write("\n".join(text) + "\n")
-        done = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True)
-        output = done.stdout + done.stderr
-        with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
-            handle.write(output)
-        bad = [line.strip() for line in output.splitlines()
-               if re.match(r"\s*(Error|Fatal)\b", line) or "Timestep too small" in line or "aborted" in line]
-        if done.returncode != 0 or bad:
-            raise BenchError(f"ngspice failed in {name}: {bad[:2] or done.returncode}")
+        run_deck(self.folder, name, "\n".join(text) + "\n")
 
     def transients(self, name, runs):
         """runs: (temp, vdd, trim, power_dbm or None). Returns (true_dbm or None, inner mean, supply mA, half mean) each.
@@ -240,9 +249,9 @@ def patch_loop(netlist):
     through a 1 F capacitor, so the operating point is the closed loop's. The replica's gate
     offset stands in for a rectified RF level.
     """
-    lines, gate, offset = [], 0, 0
+    lines, gate = [], 0
     inside = False
-    for line in netlist.splitlines():
+    for line in offset_replica(netlist, 0.0).splitlines():
         low = line.lower()
         if low.startswith(".subckt detector "):
             inside = True
@@ -252,13 +261,33 @@ def patch_loop(netlist):
             line = re.sub(r"(?i) inner n3 ", " inner nbreak ", line, count=1)
             lines += ["lbreak n3 nbreak 1e3", "cbreak nbreak ninject 1", "vinject ninject 0 dc 0 ac 1"]
             gate += 1
+        lines.append(line)
+    if gate != 1:
+        raise BenchError("the detector netlist lacks the output stage")
+    return "\n".join(lines) + "\n"
+
+
+def offset_replica(netlist, volts):
+    """Put a DC source of volts in series with the replica's gate resistor (voffset, from vg).
+
+    A negative offset starves the replica, and the loop then drives the output up as it would
+    for a rectified RF level of the same size.
+    """
+    lines, offset = [], 0
+    inside = False
+    for line in netlist.splitlines():
+        low = line.lower()
+        if low.startswith(".subckt detector "):
+            inside = True
+        elif low.startswith(".ends"):
+            inside = False
         if inside and re.match(r"(?i)^x\S+ vg g2 vss rppd", line):
             line = re.sub(r"(?i) vg g2 ", " voff g2 ", line, count=1)
-            lines.append("voffset voff vg dc 0")
+            lines.append(f"voffset voff vg dc {volts:g}")
             offset += 1
         lines.append(line)
-    if gate != 1 or offset != 1:
-        raise BenchError("the detector netlist lacks the output stage or the replica gate resistor")
+    if offset != 1:
+        raise BenchError("the detector netlist lacks the replica gate resistor")
     return "\n".join(lines) + "\n"
 
 
@@ -290,22 +319,28 @@ def _unwrap(angles):
 
 # bench
 
+def trim_detector(sim):
+    """One-point trim at 0 dBm, 27 C and 1.2 V, with det_zero read at the trim setting."""
+    points = {}
+
+    def trim_point(trim):
+        (_, zero, current, _), (p0, level, _, _) = sim.transients(f"trim{len(points)}", [
+            (TRIM_TEMP, TRIM_VDD, trim, None), (TRIM_TEMP, TRIM_VDD, trim, TRIM_POWER_DBM)])
+        points[trim] = (zero, p0, level - zero, current)
+        return 10 * math.log10((level - zero) / V0) if level > zero else -math.inf
+
+    trim, residual = secant_trim(trim_point, *TRIM_RANGE, TRIM_TOLERANCE_DB, TRIM_ITERATIONS)
+    zero, p0, step, current = points[trim]
+    spare_db = min(10 * math.log10(points[TRIM_RANGE[0]][2] / V0), -10 * math.log10(points[TRIM_RANGE[1]][2] / V0))
+    return Trim(trim, residual, zero, p0, step, current, spare_db)
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     sim = Simulator(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     process = os.environ.get("SIGNOFF_PROCESS", "?")
 
-    cache = {}
-
-    def trim_point(trim):
-        (_, zero, current, _), (p0, level, _, _) = sim.transients(f"trim{len(cache)}", [
-            (TRIM_TEMP, TRIM_VDD, trim, None), (TRIM_TEMP, TRIM_VDD, trim, TRIM_POWER_DBM)])
-        cache[trim] = (zero, p0, level - zero, current)
-        return 10 * math.log10((level - zero) / V0) if level > zero else -math.inf
-
-    trim, residual = secant_trim(trim_point, *TRIM_RANGE, TRIM_TOLERANCE_DB, TRIM_ITERATIONS)
-    zero, p0, step0, current = cache[trim]
-    spare_db = min(10 * math.log10(cache[TRIM_RANGE[0]][2] / V0), -10 * math.log10(cache[TRIM_RANGE[1]][2] / V0))
+    trim, residual, zero, p0, step0, current, spare_db = trim_detector(sim)
 
     runs = [(temp, vdd, trim, power) for temp in TEMPERATURES for vdd in SUPPLIES
             for power in (POWERS_DBM if temp == TRIM_TEMP else EDGE_POWERS_DBM)]

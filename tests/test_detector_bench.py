@@ -193,6 +193,69 @@ def test_patch_loop_opens_the_output_stage_and_adds_the_offset():
         bench.patch_loop(netlist.replace("inner n3", "inner n4"))
 
 
+def test_offset_replica_moves_only_the_detectors_replica_gate():
+    netlist = "\n".join([
+        ".subckt detector rf trim out half vdd vss",
+        "XR9 vg g2 vss rppd w=1e-6 l=11e-6 m=1 b=0",
+        ".ends",
+        ".subckt other a b",
+        "XR1 vg g2 vss rppd w=1e-6 l=1e-6 m=1 b=0",
+        ".ends",
+    ])
+    patched = bench.offset_replica(netlist, -0.3)
+    assert "voffset voff vg dc -0.3" in patched
+    assert "XR9 voff g2 vss" in patched
+    assert "XR1 vg g2 vss" in patched
+    with pytest.raises(BenchError):
+        bench.offset_replica(netlist.replace("XR9 vg g2", "XR9 vg g3"), -0.3)
+
+
+# one-point trim
+
+class FakeSimulator:
+    """Detector whose 0 dBm step falls with the trim voltage and whose zero rises with it."""
+
+    def __init__(self):
+        self.runs = []
+
+    def transients(self, name, runs):
+        self.runs += runs
+        results = []
+        for temp, vdd, trim, power in runs:
+            assert (temp, vdd) == (27.0, 1.2)
+            zero = 0.12 + 0.02 * trim
+            step = 0.05 * math.exp(-2.0 * trim)
+            if power is None:
+                results.append((None, zero, 0.45, zero / 2))
+            else:
+                results.append((-0.1, zero + step, 0.46, (zero + step) / 2))
+        return results
+
+
+def test_trim_detector_finds_v0_and_reads_the_zero_at_its_own_setting():
+    sim = FakeSimulator()
+    result = bench.trim_detector(sim)
+    expected = math.log(0.05 / bench.V0) / 2.0
+    assert result.trim == pytest.approx(expected, abs=0.01)
+    assert result.step == pytest.approx(bench.V0, rel=0.005)
+    assert result.zero == pytest.approx(0.12 + 0.02 * result.trim, abs=1e-12)
+    assert result.p0 == -0.1
+    assert result.current == 0.45
+    assert abs(result.residual) <= bench.TRIM_TOLERANCE_DB
+    # spare: the nearer end of the range, here the low end at 10 log10(0.05 / V0)
+    assert result.spare_db == pytest.approx(min(10 * math.log10(0.05 / bench.V0),
+                                                -10 * math.log10(0.05 * math.exp(-2.4) / bench.V0)))
+    assert all(power in (None, bench.TRIM_POWER_DBM) for *_, power in sim.runs)
+
+
+def test_trim_detector_fails_when_the_range_misses_v0():
+    sim = FakeSimulator()
+    sim.transients = lambda name, runs: [(None, 0.12, 0.45, 0.06) if p is None else (0.0, 0.125, 0.45, 0.06)
+                                         for *_, p in runs]
+    with pytest.raises(BenchError):
+        bench.trim_detector(sim)
+
+
 # mismatch post
 
 def write_record(path, tone_peak, inner, stop=40e-9, step=5e-12):

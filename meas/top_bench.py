@@ -1,0 +1,143 @@
+"""Whole-circuit bench: trim the detector at the corner's own process, set the window, run the self-test."""
+
+import math
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import detector_bench  # noqa: E402
+import rfmeas  # noqa: E402
+import top_post  # noqa: E402
+from detector_bench import BenchError  # noqa: E402
+
+DECK = "benches/top.sp"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# inner node to det_half, the comparator's scale
+DIVIDER = 4.0
+LOW_DBM = 8.0
+# window top at 1.2 V for each process; it follows the saturated swing, 20 log10(vdd / 1.2)
+HIGH_DBM_1V2 = {"ss": 15.3, "tt": 15.3, "ff": 15.3}
+# starves the replica far beyond any RF level, so the loop rails
+RAIL_OFFSET = -0.3
+RAILED_STOP = "46n"
+
+
+# window
+
+def level_for(power_dbm, trim):
+    """Inner-node level that the trimmed reading P0 + 10 log10((det - zero) / V0) maps to power_dbm."""
+    if not (math.isfinite(trim.zero) and math.isfinite(trim.p0)):
+        raise BenchError("non-finite trim result")
+    return trim.zero + detector_bench.V0 * 10 ** ((power_dbm - trim.p0) / 10)
+
+
+def high_dbm(process, vdd):
+    """Window top for a process and test supply."""
+    if process not in HIGH_DBM_1V2:
+        raise BenchError(f"no window top for process {process!r}")
+    if not vdd > 0:
+        raise BenchError("the test supply must be positive")
+    return HIGH_DBM_1V2[process] + 20 * math.log10(vdd / 1.2)
+
+
+def thresholds(trim, process, vdd):
+    """vth_lo and vth_hi on the comparator's scale."""
+    return level_for(LOW_DBM, trim) / DIVIDER, level_for(high_dbm(process, vdd), trim) / DIVIDER
+
+
+# decks
+
+def whole_circuit_deck(template, includes, params, stop=None):
+    """The top deck with the run's includes after its title, its tester parameters set and,
+    if stop is given, its transient ending there. Every parameter must be set exactly once."""
+    lines = template.splitlines()
+    if len(lines) < 2:
+        raise BenchError("the top deck is empty")
+    out = [lines[0], *(f'.include "{path}"' for path in includes)]
+    found = dict.fromkeys(params, 0)
+    transients = 0
+    for line in lines[1:]:
+        match = re.match(r"\.param\s+(\w+)\s*=", line)
+        if match and match.group(1) in params:
+            name = match.group(1)
+            line = f".param {name} = {params[name]:.6g}"
+            found[name] += 1
+        if re.match(r"tran\s", line):
+            transients += 1
+            if stop is not None:
+                fields = line.split()
+                fields[2] = stop
+                line = " ".join(fields)
+        out.append(line)
+    missing = [name for name, count in found.items() if count != 1]
+    if missing or transients != 1:
+        raise BenchError(f"the top deck must set {', '.join(missing) or 'one transient'} exactly once")
+    return "\n".join(out) + "\n"
+
+
+def cell_includes(folder, header, netlist_path):
+    """Header, the cells, the kit's standard cells if the netlist has none, and the railed copy of the cells."""
+    netlist = open(netlist_path).read()
+    includes = [header, netlist_path]
+    if not re.search(r"(?im)^\.subckt\s+sg13g2_\w+\s", netlist):
+        includes.append(os.path.join(os.environ["PDK_ROOT"], STDCELLS))
+    railed = os.path.join(folder, "railed_cells.spice")
+    with open(railed, "w") as handle:
+        handle.write(detector_bench.offset_replica(netlist, RAIL_OFFSET))
+    return includes, [includes[0], railed, *includes[2:]]
+
+
+# bench
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    process = os.environ["SIGNOFF_PROCESS"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    # ngspice expands $ROOT in the includes of the top deck and of design/hyaxbandpa.spice
+    root = os.getcwd()
+    os.environ["ROOT"] = root
+
+    trim = detector_bench.trim_detector(detector_bench.Simulator(folder, header, netlist))
+    vth_lo, vth_hi = thresholds(trim, process, vdd)
+
+    template = open(os.path.join(root, DECK)).read()
+    normal, railed = cell_includes(folder, header, netlist)
+    params = {"trim_v": trim.trim, "vth_lo_v": vth_lo, "vth_hi_v": vth_hi}
+
+    detector_bench.run_deck(folder, "top", whole_circuit_deck(template, normal, params))
+    t, rf_out, cmp_out, clk, half = rfmeas.read_wrdata(os.path.join(folder, "top_wave.txt"), 5)
+    tone = top_post.figures(t, rf_out, cmp_out, clk, half, vdd)
+
+    # railed run, th_sel high from the start; moving the tone record away keeps a stale file from being read
+    os.replace(os.path.join(folder, "top_wave.txt"), os.path.join(folder, "tone_wave.txt"))
+    deck = whole_circuit_deck(template, railed, {**params, "sel_at": 0.1e-9}, RAILED_STOP)
+    detector_bench.run_deck(folder, "railed", deck)
+    t, _, cmp_out, clk, half = rfmeas.read_wrdata(os.path.join(folder, "top_wave.txt"), 5)
+    rail = top_post.railed_figures(t, cmp_out, clk, half, vdd)
+
+    figures = {
+        **tone,
+        **rail,
+        "trim_v": trim.trim,
+        "det_zero_v": trim.zero,
+        "v0_v": trim.step,
+        "high_dbm": high_dbm(process, vdd),
+        "vth_lo_v": vth_lo,
+        "vth_hi_v": vth_hi,
+        "vth_hi_margin_mv": 1e3 * (vth_hi - tone["sat_half_v"]),
+        "vth_hi_headroom_mv": 1e3 * (rail["ceiling_half_v"] - vth_hi),
+    }
+    print(f"top bench, process {process}, {vdd} V")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, rfmeas.MeasurementError, OSError, KeyError, ValueError) as error:
+        print(f"top bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

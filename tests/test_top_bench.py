@@ -1,0 +1,132 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "meas"))
+import detector_bench  # noqa: E402
+import top_bench  # noqa: E402
+from detector_bench import BenchError, Trim  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def trim(zero=0.13, p0=0.0):
+    return Trim(trim=0.48, residual=0.01, zero=zero, p0=p0, step=0.0232, current=0.45, spare_db=1.3)
+
+
+# window
+
+def test_level_for_follows_the_reading_formula():
+    assert top_bench.level_for(0.0, trim()) == pytest.approx(0.13 + detector_bench.V0)
+    assert top_bench.level_for(10.0, trim()) == pytest.approx(0.13 + 10 * detector_bench.V0)
+
+
+def test_level_for_uses_the_trim_power_and_zero():
+    assert top_bench.level_for(0.0, trim(p0=-1.0)) == pytest.approx(0.13 + detector_bench.V0 * 10 ** 0.1)
+    assert top_bench.level_for(0.0, trim(zero=0.2)) == pytest.approx(0.2 + detector_bench.V0)
+
+
+def test_thresholds_are_on_the_quarter_scale():
+    low, high = top_bench.thresholds(trim(), "tt", 1.2)
+    assert low == pytest.approx((0.13 + detector_bench.V0 * 10 ** 0.8) / 4)
+    assert high == pytest.approx((0.13 + detector_bench.V0 * 10 ** (top_bench.HIGH_DBM_1V2["tt"] / 10)) / 4)
+    assert high > low
+
+
+def test_window_top_follows_the_test_supply():
+    top = top_bench.HIGH_DBM_1V2["ss"]
+    assert top_bench.high_dbm("ss", 1.2) == pytest.approx(top)
+    assert top_bench.high_dbm("ss", 1.08) == pytest.approx(top - 0.915, abs=1e-3)
+    assert top_bench.high_dbm("ff", 1.32) - top_bench.high_dbm("ff", 1.2) == pytest.approx(0.828, abs=1e-3)
+
+
+def test_window_needs_a_known_process_and_a_supply():
+    with pytest.raises(BenchError):
+        top_bench.high_dbm("xx", 1.2)
+    with pytest.raises(BenchError):
+        top_bench.high_dbm("tt", 0.0)
+    with pytest.raises(BenchError):
+        top_bench.level_for(8.0, trim(zero=math.nan))
+
+
+# decks
+
+TEMPLATE = """title line
+.include $ROOT/design/hyaxbandpa.spice
+.param trim_v = 0.4
+.param vth_lo_v = 0.07
+.param vth_hi_v = 0.23
+.param sel_at = 50.6n
+.control
+tran 1p 57n 0 1p
+.endc
+.end
+"""
+
+
+def test_deck_sets_the_parameters_after_the_title():
+    deck = top_bench.whole_circuit_deck(TEMPLATE, ["h.spice", "c.spice"], {"trim_v": 0.5, "vth_hi_v": 0.25})
+    lines = deck.splitlines()
+    assert lines[:3] == ["title line", '.include "h.spice"', '.include "c.spice"']
+    assert ".param trim_v = 0.5" in lines
+    assert ".param vth_hi_v = 0.25" in lines
+    assert ".param vth_lo_v = 0.07" in lines
+    assert "tran 1p 57n 0 1p" in lines
+
+
+def test_deck_can_end_the_transient_early():
+    deck = top_bench.whole_circuit_deck(TEMPLATE, [], {"sel_at": 1e-10}, "46n")
+    assert "tran 1p 46n 0 1p" in deck.splitlines()
+    assert ".param sel_at = 1e-10" in deck.splitlines()
+
+
+def test_deck_with_a_missing_or_doubled_parameter_fails():
+    with pytest.raises(BenchError):
+        top_bench.whole_circuit_deck(TEMPLATE, [], {"vth_mid_v": 0.1})
+    doubled = TEMPLATE.replace(".param sel_at", ".param trim_v = 0.3\n.param sel_at")
+    with pytest.raises(BenchError):
+        top_bench.whole_circuit_deck(doubled, [], {"trim_v": 0.5})
+    with pytest.raises(BenchError):
+        top_bench.whole_circuit_deck(TEMPLATE.replace("tran 1p", "op\n*tran 1p"), [], {})
+
+
+def test_the_top_deck_takes_every_tester_setting():
+    template = open(os.path.join(ROOT, top_bench.DECK)).read()
+    deck = top_bench.whole_circuit_deck(template, ["h"], {"trim_v": 0.5, "vth_lo_v": 0.07, "vth_hi_v": 0.24,
+                                                          "sel_at": 1e-10}, top_bench.RAILED_STOP)
+    assert f"tran 1p {top_bench.RAILED_STOP} 0 1p" in deck
+
+
+def test_cell_includes_add_the_standard_cells_and_a_railed_copy(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    netlist = os.path.join(CASES, "top_cells.spice")
+    normal, railed = top_bench.cell_includes(str(tmp_path), "header.spice", netlist)
+    assert normal == ["header.spice", netlist, os.path.join("/pdk", top_bench.STDCELLS)]
+    assert railed[0] == "header.spice" and railed[2:] == normal[2:]
+    text = open(railed[1]).read()
+    assert f"voffset voff vg dc {top_bench.RAIL_OFFSET:g}" in text
+    assert "XR8 voff g2 vss" in text
+    # only the detector's replica gate moves
+    assert "XR1 vg g2 vss" in text
+
+
+def test_cell_includes_keep_standard_cells_of_the_netlist(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(open(os.path.join(CASES, "top_cells.spice")).read()
+                       + ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    normal, _ = top_bench.cell_includes(str(tmp_path), "h", str(netlist))
+    assert normal == ["h", str(netlist)]
+
+
+def test_cell_includes_fail_without_the_replica(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt detector rf trim out half vdd vss\nXR7 inner s1 vss rppd\n.ends\n"
+                       ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    with pytest.raises(BenchError):
+        top_bench.cell_includes(str(tmp_path), "h", str(netlist))
+    with pytest.raises(OSError):
+        top_bench.cell_includes(str(tmp_path), "h", str(tmp_path / "none.spice"))

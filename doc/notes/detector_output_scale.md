@@ -39,6 +39,22 @@ These come from the detector bench in a development configuration (schematic, at
 
 Attempt 2 fails at ss_hot. Operating-point sweeps of the zero give -1.74 mV at ss, -20 C, 1.08 V, against a -5 dBm step of only 2.7 mV, so the reading there is 4.3 dB low. The zero follows the supply dependence of the bias cell's current, which is several times stronger at ss and -20 C than at tt. The resistive supply tap cancels it at one process only. The best tap and reference diode in a grid over ss, tt and ff still left the zero moving from -1.28 to +1.20 mV. A zero nearer 40 mV would halve that drift, but the lowest mismatch sample would then fall onto the 17 mV floor.
 
-## Where this leaves the design
+## Fix: a 4:1 divider toward the comparator
 
-The schematic in the tree is attempt 1 with its Miller nulling resistor lowered to 6.5 kohm (detector_loop_ringing.md). It meets the error, settling and mismatch rows but not top_half_v. A scale that fits the window needs a zero level whose drift stays below about 0.5 mV over supply and temperature at every process. The next attempt should start with a bias current that does not follow the supply (a cascoded or regulated bias cell), so that the replica's share of the zero no longer moves with it.
+The detector itself stays as it was in attempt 1 (including the 6.5 kohm nulling resistor of detector_loop_ringing.md), and the divider between the inner node and det_half goes from 2:1 to 4:1. It is now four equal rppd units of 2.5 kohm, three above det_half and one below, so the ratio rests on matched units and the inner node still sees 10 kohm. The filter capacitor on det_half grew from 50 to 67 fF, which keeps its pole at 0.125 ns behind the divider's lower source resistance (1.9 kohm instead of 2.5 kohm).
+
+The ratio is set by the inner node's ceiling, which sits 70 to 80 mV below vdd. At 1.32 V that is about 1.25 V, or 0.31 V on the comparator's side, which leaves room under 0.35 V. The low threshold at 8 dBm is about 0.28 V on the inner node, or 0.07 V after the divider, well above 0.02 V. A larger ratio would only shrink the comparator's overdrive for the same power step.
+
+| Figure (schematic, 4:1 divider) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| error_db_max (dB), limit 2 | 0.79 | 0.70 | 1.42 |
+| top_half_v (V), limit 0.34 | 0.314 | 0.315 | 0.314 |
+| monotonic_ok | 1 | 1 | 1 |
+| loop_pm_min_deg, limit 45 | 57.6 | 60.6 | 51.9 |
+| startup_error_mv, limit 1 | 0.070 | 0.077 | 0.063 |
+| det_zero_v (V) | 0.133 | 0.145 | 0.121 |
+| trim_v (V) | 0.476 | 0.547 | 0.372 |
+
+These come from `signoff sim signoff/hyaxbandpa.toml detector --corner C`. The detector_step bench (`signoff sim signoff/hyaxbandpa.toml detector_step --corner C`) settles in 7.37 ns at tt, 8.71 ns at ss_hot, 7.02 ns at ss_cold and 6.15 ns at ff_cold. The 30-sample detector_mismatch run at tt keeps every sample within 0.11 dB at -5 dBm, with a zero sigma of 51.5 mV.
+
+How the self-test window is placed on this scale is described in detector_selftest_window.md.
