@@ -319,19 +319,32 @@ def _unwrap(angles):
 
 # bench
 
-def trim_detector(sim):
-    """One-point trim at 0 dBm, 27 C and 1.2 V, with det_zero read at the trim setting."""
+def trim_detector(sim, clamp=False):
+    """One-point trim at 0 dBm, 27 C and 1.2 V, with det_zero read at the trim setting.
+
+    With clamp, a part whose trim range misses V0 is left at the nearer end of the range, as a
+    tester would leave it, and the residual says how far off it is.
+    """
     points = {}
+
+    def gain_db(step):
+        return 10 * math.log10(step / V0) if step > 0 else -math.inf
 
     def trim_point(trim):
         (_, zero, current, _), (p0, level, _, _) = sim.transients(f"trim{len(points)}", [
             (TRIM_TEMP, TRIM_VDD, trim, None), (TRIM_TEMP, TRIM_VDD, trim, TRIM_POWER_DBM)])
         points[trim] = (zero, p0, level - zero, current)
-        return 10 * math.log10((level - zero) / V0) if level > zero else -math.inf
+        return gain_db(level - zero)
 
-    trim, residual = secant_trim(trim_point, *TRIM_RANGE, TRIM_TOLERANCE_DB, TRIM_ITERATIONS)
+    try:
+        trim, residual = secant_trim(trim_point, *TRIM_RANGE, TRIM_TOLERANCE_DB, TRIM_ITERATIONS)
+    except BenchError:
+        if not clamp or sorted(points) != sorted(TRIM_RANGE):
+            raise
+        trim = min(TRIM_RANGE, key=lambda end: abs(gain_db(points[end][2])))
+        residual = gain_db(points[trim][2])
     zero, p0, step, current = points[trim]
-    spare_db = min(10 * math.log10(points[TRIM_RANGE[0]][2] / V0), -10 * math.log10(points[TRIM_RANGE[1]][2] / V0))
+    spare_db = min(gain_db(points[TRIM_RANGE[0]][2]), -gain_db(points[TRIM_RANGE[1]][2]))
     return Trim(trim, residual, zero, p0, step, current, spare_db)
 
 

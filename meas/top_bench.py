@@ -14,8 +14,9 @@ from detector_bench import BenchError  # noqa: E402
 DECK = "benches/top.sp"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# inner node to det_half, the comparator's scale
+# inner node to det_half, the comparator's scale, and what the threshold pins take
 DIVIDER = 4.0
+THRESHOLD_RANGE = (0.02, 0.35)
 LOW_DBM = 8.0
 # window top at 1.2 V for each process; it follows the saturated swing, 20 log10(vdd / 1.2)
 HIGH_DBM_1V2 = {"ss": 15.3, "tt": 15.3, "ff": 15.3}
@@ -43,8 +44,9 @@ def high_dbm(process, vdd):
 
 
 def thresholds(trim, process, vdd):
-    """vth_lo and vth_hi on the comparator's scale."""
-    return level_for(LOW_DBM, trim) / DIVIDER, level_for(high_dbm(process, vdd), trim) / DIVIDER
+    """vth_lo and vth_hi on the comparator's scale, held inside the range that the threshold pins take."""
+    clip = lambda level: min(max(level / DIVIDER, THRESHOLD_RANGE[0]), THRESHOLD_RANGE[1])
+    return clip(level_for(LOW_DBM, trim)), clip(level_for(high_dbm(process, vdd), trim))
 
 
 # decks
@@ -100,7 +102,8 @@ def main():
     root = os.getcwd()
     os.environ["ROOT"] = root
 
-    trim = detector_bench.trim_detector(detector_bench.Simulator(folder, header, netlist))
+    # a part that cannot be trimmed still goes through the window, at the nearer end of its trim range
+    trim = detector_bench.trim_detector(detector_bench.Simulator(folder, header, netlist), clamp=True)
     vth_lo, vth_hi = thresholds(trim, process, vdd)
 
     template = open(os.path.join(root, DECK)).read()
@@ -121,6 +124,7 @@ def main():
     figures = {
         **tone,
         **rail,
+        "trim_in_range": 1 if abs(trim.residual) <= detector_bench.TRIM_TOLERANCE_DB else 0,
         "trim_v": trim.trim,
         "det_zero_v": trim.zero,
         "v0_v": trim.step,

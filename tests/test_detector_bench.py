@@ -256,6 +256,26 @@ def test_trim_detector_fails_when_the_range_misses_v0():
         bench.trim_detector(sim)
 
 
+def test_clamped_trim_stays_at_the_nearer_end():
+    # a railed part: the step is far below V0 at both ends, least so at the high end
+    sim = FakeSimulator()
+    sim.transients = lambda name, runs: [(None, 1.15, 0.45, 0.29) if p is None else
+                                         (0.0, 1.15 + 0.001 * (1 + trim), 0.45, 0.29)
+                                         for _, _, trim, p in runs]
+    result = bench.trim_detector(sim, clamp=True)
+    assert result.trim == bench.TRIM_RANGE[1]
+    assert result.zero == 1.15
+    assert result.residual == pytest.approx(10 * math.log10(0.001 * 2.2 / bench.V0))
+    # the same part the other way round keeps the low end
+    sim.transients = lambda name, runs: [(None, 1.15, 0.45, 0.29) if p is None else
+                                         (0.0, 1.15 + 0.001 * (2.2 - trim), 0.45, 0.29)
+                                         for _, _, trim, p in runs]
+    assert bench.trim_detector(sim, clamp=True).trim == bench.TRIM_RANGE[0]
+    # a part that never steps up at all reads minus infinity at the end it is left at
+    sim.transients = lambda name, runs: [(None, 1.15, 0.45, 0.29) for _ in runs]
+    assert bench.trim_detector(sim, clamp=True).residual == -math.inf
+
+
 # mismatch post
 
 def write_record(path, tone_peak, inner, stop=40e-9, step=5e-12):

@@ -36,6 +36,18 @@ def test_thresholds_are_on_the_quarter_scale():
     assert high > low
 
 
+def test_thresholds_stay_inside_the_pin_range():
+    # a railed zero puts both levels above the pins' top, a negative one puts vth_lo below their bottom
+    low, high = top_bench.thresholds(trim(zero=1.3), "tt", 1.2)
+    assert (low, high) == (0.35, 0.35)
+    low, high = top_bench.thresholds(trim(zero=1.15), "tt", 1.2)
+    assert low == pytest.approx((1.15 + detector_bench.V0 * 10 ** 0.8) / 4)
+    assert high == 0.35
+    low, high = top_bench.thresholds(trim(zero=-0.2), "tt", 1.2)
+    assert low == 0.02
+    assert high == pytest.approx((-0.2 + detector_bench.V0 * 10 ** (top_bench.HIGH_DBM_1V2["tt"] / 10)) / 4)
+
+
 def test_window_top_follows_the_test_supply():
     top = top_bench.HIGH_DBM_1V2["ss"]
     assert top_bench.high_dbm("ss", 1.2) == pytest.approx(top)

@@ -43,4 +43,6 @@ These runs include the self-test wire loads and the buffered comparator clock of
 
 ## Planted fault
 
-tests/faults/detector_feedback_open.patch lifts the feedback resistor R7 off the inner node. The loop is then open and the inner node sits at about 1.17 V at 1.2 V with or without RF, so the trim search at tt ends with the step 23.8 dB and 16.7 dB below V0 at the two ends of the trim range. The top bench exits with that error within 10 s, and r1_cmp_high fails unmeasured. A part like this never gets a window, because the tester cannot trim it. The railed case above covers the part that was trimmed and railed later.
+tests/faults/detector_feedback_open.patch lifts the feedback resistor R7 off the inner node. The loop is then open and the inner node sits at about 1.17 V with or without RF, so the trim search at tt ends with the step 23.8 dB and 16.7 dB below V0 at the two ends of the trim range. The top bench then does what a tester does with a part it cannot trim: it leaves det_trim at the nearer end of its range (1.2 V), reads det_zero there (1.169 V) and places the window on that zero, with each threshold held inside the 0.02 to 0.35 V that the pins take. vth_lo lands at 0.330 V, above the railed output (0.292 V on the comparator's scale), so cmp_out is low with vth_lo selected and r1_cmp_low fails. r12_trim_in_range, r9_vth_hi_headroom (-58 mV) and r9_railed_detector fail with it (`signoff sim signoff/hyaxbandpa.toml top --corner tt` on a patched copy, schematic).
+
+A part whose zero rails with it moves its own window up, so it is the low threshold that catches it, not vth_hi. The railed case above covers the other order, a part that was trimmed and railed later, which vth_hi catches.
