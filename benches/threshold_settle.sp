@@ -1,4 +1,5 @@
 * threshold select settling after a select edge, comparator as load
+.include $ROOT/design/selftest_wire_load.spice
 
 * supply with damped on-chip decoupling
 vsupply supply 0 {vdd}
@@ -26,6 +27,10 @@ rdet det_src det_half 1k
 
 xths vth_lo vth_hi sel vth vdd 0 threshold_select
 xcmp det_half vth clk cmp_out vdd 0 comparator
+
+* the comparator's next stage, and the wire loads as in the chip without the detector's own nets
+xload load_b cmp_out vdd 0 sg13g2_inv_1
+xwire 0 0 0 det_half vth_lo vth_hi sel vth clk cmp_out 0 selftest_wire_load
 
 .option method=gear
 .control

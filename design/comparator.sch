@@ -4,183 +4,286 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=inp}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=inn}
-C {ipin.sym} -200 80 0 0 {name=p3 lab=clk}
-C {opin.sym} -200 120 0 0 {name=p4 lab=out}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 30 0 1 {name=l1 lab=bias}
-C {lab_pin.sym} 180 0 0 0 {name=l2 lab=bias}
-C {lab_pin.sym} 220 -30 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vdd}
-T {diode for the preamp tail mirror} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R1 w=0.5e-6 l=90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 -30 0 0 {name=l5 lab=bias}
-C {lab_pin.sym} 500 30 0 0 {name=l6 lab=vss}
-T {about 9 uA bias at ss_cold} 540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M2 l=0.5u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 30 0 1 {name=l7 lab=ptail}
-C {lab_pin.sym} 780 0 0 0 {name=l8 lab=bias}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 820 0 0 1 {name=l10 lab=vdd}
-T {six times the diode, 50 uA} 840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=M3 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 30 0 1 {name=l11 lab=pre_n}
-C {lab_pin.sym} 1080 0 0 0 {name=l12 lab=inp}
-C {lab_pin.sym} 1120 -30 0 1 {name=l13 lab=ptail}
-C {lab_pin.sym} 1120 0 0 1 {name=l14 lab=vdd}
-T {wide for gm/I near weak inversion} 1140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M4 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 30 0 1 {name=l15 lab=pre_p}
-C {lab_pin.sym} 1380 0 0 0 {name=l16 lab=inn}
-C {lab_pin.sym} 1420 -30 0 1 {name=l17 lab=ptail}
-C {lab_pin.sym} 1420 0 0 1 {name=l18 lab=vdd}
-T {wide for gm/I near weak inversion} 1440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 0 0 0 {name=R2 w=0.5e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 -30 0 0 {name=l19 lab=pre_n}
-C {lab_pin.sym} 1700 30 0 0 {name=l20 lab=vss}
-T {sets gain 3.5 at 0.15 V} 1740 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 260 0 0 {name=R3 w=0.5e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 230 0 0 {name=l21 lab=pre_p}
-C {lab_pin.sym} 200 290 0 0 {name=l22 lab=vss}
-T {sets gain 3.5 at 0.15 V} 240 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=M5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 230 0 1 {name=l23 lab=clkb}
-C {lab_pin.sym} 480 260 0 0 {name=l24 lab=clk}
-C {lab_pin.sym} 520 290 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 520 260 0 1 {name=l26 lab=vss}
-T {fast fall into the tail gate} 540 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 260 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 290 0 1 {name=l27 lab=clkb}
-C {lab_pin.sym} 780 260 0 0 {name=l28 lab=clk}
-C {lab_pin.sym} 820 230 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 820 260 0 1 {name=l30 lab=vdd}
-T {reset edge, not timing critical} 840 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 260 0 0 {name=M7 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 290 0 1 {name=l31 lab=tail}
-C {lab_pin.sym} 1080 260 0 0 {name=l32 lab=clkb}
-C {lab_pin.sym} 1120 230 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 1120 260 0 1 {name=l34 lab=vdd}
-T {tail stays near vdd while integrating} 1140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 260 0 0 {name=M8 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 290 0 1 {name=l35 lab=ap}
-C {lab_pin.sym} 1380 260 0 0 {name=l36 lab=pre_p}
-C {lab_pin.sym} 1420 230 0 1 {name=l37 lab=tail}
-C {lab_pin.sym} 1420 260 0 1 {name=l38 lab=vdd}
-T {strong at the low preamp level} 1440 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 260 0 0 {name=M9 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 290 0 1 {name=l39 lab=an}
-C {lab_pin.sym} 1680 260 0 0 {name=l40 lab=pre_n}
-C {lab_pin.sym} 1720 230 0 1 {name=l41 lab=tail}
-C {lab_pin.sym} 1720 260 0 1 {name=l42 lab=vdd}
-T {strong at the low preamp level} 1740 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=M10 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 550 0 1 {name=l43 lab=lp}
-C {lab_pin.sym} 180 520 0 0 {name=l44 lab=ln}
-C {lab_pin.sym} 220 490 0 1 {name=l45 lab=ap}
-C {lab_pin.sym} 220 520 0 1 {name=l46 lab=vdd}
-T {PMOS half of the latch} 240 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 520 0 0 {name=M11 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 550 0 1 {name=l47 lab=ln}
-C {lab_pin.sym} 480 520 0 0 {name=l48 lab=lp}
-C {lab_pin.sym} 520 490 0 1 {name=l49 lab=an}
-C {lab_pin.sym} 520 520 0 1 {name=l50 lab=vdd}
-T {PMOS half of the latch} 540 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=M12 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 490 0 1 {name=l51 lab=lp}
-C {lab_pin.sym} 780 520 0 0 {name=l52 lab=ln}
-C {lab_pin.sym} 820 550 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 820 520 0 1 {name=l54 lab=vss}
-T {long L has the lowest Vt} 840 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=M13 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 490 0 1 {name=l55 lab=ln}
-C {lab_pin.sym} 1080 520 0 0 {name=l56 lab=lp}
-C {lab_pin.sym} 1120 550 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 1120 520 0 1 {name=l58 lab=vss}
-T {long L has the lowest Vt} 1140 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 490 0 1 {name=l59 lab=lp}
-C {lab_pin.sym} 1380 520 0 0 {name=l60 lab=clkb}
-C {lab_pin.sym} 1420 550 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 1420 520 0 1 {name=l62 lab=vss}
-T {clears the latch within reset} 1440 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 520 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 490 0 1 {name=l63 lab=ln}
-C {lab_pin.sym} 1680 520 0 0 {name=l64 lab=clkb}
-C {lab_pin.sym} 1720 550 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 1720 520 0 1 {name=l66 lab=vss}
-T {clears the latch within reset} 1740 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=M16 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 750 0 1 {name=l67 lab=rn}
-C {lab_pin.sym} 180 780 0 0 {name=l68 lab=lp}
-C {lab_pin.sym} 220 810 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 220 780 0 1 {name=l70 lab=vss}
-T {low Vt, trips early on lp} 240 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 780 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 810 0 1 {name=l71 lab=rn}
-C {lab_pin.sym} 480 780 0 0 {name=l72 lab=lp}
-C {lab_pin.sym} 520 750 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 520 780 0 1 {name=l74 lab=vdd}
-T {restores rn during reset only} 540 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 780 0 0 {name=M18 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 750 0 1 {name=l75 lab=sn}
-C {lab_pin.sym} 780 780 0 0 {name=l76 lab=ln}
-C {lab_pin.sym} 820 810 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 820 780 0 1 {name=l78 lab=vss}
-T {low Vt, trips early on ln} 840 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 780 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 810 0 1 {name=l79 lab=sn}
-C {lab_pin.sym} 1080 780 0 0 {name=l80 lab=ln}
-C {lab_pin.sym} 1120 750 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 1120 780 0 1 {name=l82 lab=vdd}
-T {restores sn during reset only} 1140 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 780 0 0 {name=M20 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 810 0 1 {name=l83 lab=out}
-C {lab_pin.sym} 1380 780 0 0 {name=l84 lab=sn}
-C {lab_pin.sym} 1420 750 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 1420 780 0 1 {name=l86 lab=vdd}
-T {sets out against the keeper} 1440 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 780 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 750 0 1 {name=l87 lab=out}
-C {lab_pin.sym} 1680 780 0 0 {name=l88 lab=lp}
-C {lab_pin.sym} 1720 810 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 1720 780 0 1 {name=l90 lab=vss}
-T {clears out straight from lp} 1740 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1040 0 0 {name=M22 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1070 0 1 {name=l91 lab=outb}
-C {lab_pin.sym} 180 1040 0 0 {name=l92 lab=rn}
-C {lab_pin.sym} 220 1010 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 220 1040 0 1 {name=l94 lab=vdd}
-T {sets outb against the keeper} 240 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1040 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1010 0 1 {name=l95 lab=outb}
-C {lab_pin.sym} 480 1040 0 0 {name=l96 lab=ln}
-C {lab_pin.sym} 520 1070 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 520 1040 0 1 {name=l98 lab=vss}
-T {clears outb straight from ln} 540 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1040 0 0 {name=M24 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1070 0 1 {name=l99 lab=out}
-C {lab_pin.sym} 780 1040 0 0 {name=l100 lab=outb}
-C {lab_pin.sym} 820 1010 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 820 1040 0 1 {name=l102 lab=vdd}
-T {weak keeper, holds out in reset} 840 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1040 0 0 {name=M25 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1010 0 1 {name=l103 lab=out}
-C {lab_pin.sym} 1080 1040 0 0 {name=l104 lab=outb}
-C {lab_pin.sym} 1120 1070 0 1 {name=l105 lab=vss}
-C {lab_pin.sym} 1120 1040 0 1 {name=l106 lab=vss}
-T {weak keeper, holds out in reset} 1140 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1040 0 0 {name=M26 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1070 0 1 {name=l107 lab=outb}
-C {lab_pin.sym} 1380 1040 0 0 {name=l108 lab=out}
-C {lab_pin.sym} 1420 1010 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 1420 1040 0 1 {name=l110 lab=vdd}
-T {weak keeper, holds outb in reset} 1440 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1040 0 0 {name=M27 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1010 0 1 {name=l111 lab=outb}
-C {lab_pin.sym} 1680 1040 0 0 {name=l112 lab=out}
-C {lab_pin.sym} 1720 1070 0 1 {name=l113 lab=vss}
-C {lab_pin.sym} 1720 1040 0 1 {name=l114 lab=vss}
-T {weak keeper, holds outb in reset} 1740 1080 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -200 0 0 {name=p1 lab=inp}
+C {ipin.sym} -400 -500 0 0 {name=p2 lab=inn}
+C {ipin.sym} -400 315 0 0 {name=p3 lab=clk}
+C {opin.sym} 3400 490 0 0 {name=p4 lab=out}
+C {iopin.sym} -400 -640 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -400 -600 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -430 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode for the preamp tail mirror} -330 -445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -330 0 0 {name=R1 w=0.5e-6 l=90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 9 uA bias at ss_cold} 0 -285 0 0 0.2 0.2 {}
+N 20 -430 20 -460 {}
+N 20 -460 20 -480 {}
+C {lab_pin.sym} 20 -480 0 0 {name=l1 lab=vdd}
+N 20 -400 20 -380 {}
+N 20 -380 20 -360 {}
+N -20 -430 -60 -430 {}
+N -60 -430 -60 -380 {}
+N -60 -380 20 -380 {}
+C {lab_pin.sym} 20 -300 0 0 {name=l2 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -120 -350 0 1 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+N -60 -380 -120 -380 {}
+N -120 -320 -120 -290 {}
+C {lab_pin.sym} -120 -290 0 0 {name=l3 lab=vdd}
+T {holds bias against the kick of ptail
+when a threshold steps} -400 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -330 0 0 {name=M2 l=0.5u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {six times the diode, 50 uA} 260 -435 0 0 0.2 0.2 {}
+N 20 -380 130 -380 {}
+N 130 -380 240 -380 {}
+N 240 -380 240 -330 {}
+N 240 -330 280 -330 {}
+C {lab_pin.sym} 130 -380 0 1 {name=l4 lab=bias}
+N 320 -330 320 -360 {}
+N 320 -360 320 -380 {}
+C {lab_pin.sym} 320 -380 0 0 {name=l5 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M3 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide for gm/I near weak inversion} -20 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -200 0 1 {name=M4 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide for gm/I near weak inversion} 520 -250 0 0 0.2 0.2 {}
+N 320 -300 320 -270 {}
+N 220 -270 320 -270 {}
+N 320 -270 420 -270 {}
+C {lab_pin.sym} 320 -270 0 1 {name=l6 lab=ptail}
+N 220 -270 220 -230 {}
+N 420 -270 420 -230 {}
+C {lab_pin.sym} 220 -200 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 420 -200 0 0 {name=l8 lab=vdd}
+C {sg13g2_pr/rppd.sym} 220 -60 0 0 {name=R2 w=0.5e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gain 4.0 at 0.18 V,} -10 -82 0 0 0.2 0.2 {}
+T {ss_cold} -10 -68 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 -60 0 0 {name=R3 w=0.5e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gain 4.0 at 0.18 V,} 560 -82 0 0 0.2 0.2 {}
+T {ss_cold} 560 -68 0 0 0.2 0.2 {}
+N 220 -170 220 -130 {}
+N 220 -130 220 -90 {}
+N 420 -170 420 -130 {}
+N 420 -130 420 -90 {}
+C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=vss}
+C {lab_pin.sym} 420 -30 0 0 {name=l10 lab=vss}
+N -400 -200 180 -200 {}
+N -400 -500 500 -500 {}
+N 500 -500 500 -200 {}
+N 500 -200 460 -200 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset edge, not timing critical} 115 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast fall into the tail gate and the resets} 115 370 0 0 0.2 0.2 {}
+N 20 280 20 315 {}
+N 20 315 20 350 {}
+N -20 250 -60 250 {}
+N -60 250 -60 315 {}
+N -60 315 -60 380 {}
+N -60 380 -20 380 {}
+N -400 315 -60 315 {}
+N 20 315 200 315 {}
+C {lab_pin.sym} 200 315 0 1 {name=l11 lab=clkb}
+N 20 250 20 220 {}
+N 20 220 20 200 {}
+C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vdd}
+N 20 380 20 410 {}
+N 20 410 20 430 {}
+C {lab_pin.sym} 20 430 0 0 {name=l13 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -130 0 0 {name=M7 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail stays near vdd while integrating} 1420 -218 0 0 0.2 0.2 {}
+N 1400 -130 1400 -160 {}
+N 1400 -160 1400 -180 {}
+C {lab_pin.sym} 1400 -180 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 1360 -130 0 0 {name=l15 lab=clkb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=M9 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {strong at the low preamp level} 1060 -62 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 0 0 1 {name=M8 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {strong at the low preamp level} 1580 -62 0 0 0.2 0.2 {}
+N 1400 -100 1400 -80 {}
+N 1280 -80 1400 -80 {}
+N 1400 -80 1520 -80 {}
+C {lab_pin.sym} 1400 -80 0 1 {name=l16 lab=tail}
+N 1280 -80 1280 -30 {}
+N 1520 -80 1520 -30 {}
+C {lab_pin.sym} 1280 0 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 1520 0 0 0 {name=l18 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 120 0 1 {name=M11 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS half of the latch} 1060 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 120 0 0 {name=M10 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS half of the latch} 1610 110 0 0 0.2 0.2 {}
+N 1280 30 1280 60 {}
+N 1280 60 1280 90 {}
+N 1520 30 1520 60 {}
+N 1520 60 1520 90 {}
+C {lab_pin.sym} 1280 60 0 0 {name=l19 lab=an}
+C {lab_pin.sym} 1520 60 0 1 {name=l20 lab=ap}
+C {lab_pin.sym} 1280 120 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 1520 120 0 1 {name=l22 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 1 {name=M13 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long L has the lowest Vt} 1230 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=M12 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long L has the lowest Vt} 1450 330 0 0 0.2 0.2 {}
+N 1280 260 1280 290 {}
+N 1280 290 1280 310 {}
+C {lab_pin.sym} 1280 310 0 0 {name=l23 lab=vss}
+N 1520 260 1520 290 {}
+N 1520 290 1520 310 {}
+C {lab_pin.sym} 1520 310 0 0 {name=l24 lab=vss}
+N 1320 120 1320 170 {}
+N 1320 170 1320 260 {}
+N 1480 120 1480 170 {}
+N 1480 170 1480 260 {}
+N 1280 150 1280 210 {}
+N 1280 210 1280 230 {}
+N 1520 150 1520 210 {}
+N 1520 210 1520 230 {}
+N 1320 170 1520 210 {}
+N 1480 170 1280 210 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears the latch within reset} 1020 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 260 0 1 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears the latch within reset} 1640 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 260 0 0 {name=l25 lab=clkb}
+C {lab_pin.sym} 1780 260 0 1 {name=l26 lab=clkb}
+N 1060 260 1060 290 {}
+N 1060 290 1060 310 {}
+C {lab_pin.sym} 1060 310 0 0 {name=l27 lab=vss}
+N 1740 260 1740 290 {}
+N 1740 290 1740 310 {}
+C {lab_pin.sym} 1740 310 0 0 {name=l28 lab=vss}
+N 1060 230 1060 210 {}
+N 1060 210 1280 210 {}
+C {lab_pin.sym} 1060 210 0 0 {name=l29 lab=ln}
+N 1740 230 1740 210 {}
+N 1740 210 1520 210 {}
+C {lab_pin.sym} 1740 210 0 1 {name=l30 lab=lp}
+N 220 -130 140 -130 {}
+N 140 -130 140 0 {}
+N 140 0 1240 0 {}
+C {lab_pin.sym} 140 -130 0 0 {name=l31 lab=pre_n}
+N 420 -130 760 -130 {}
+N 760 -130 760 -260 {}
+N 760 -260 1880 -260 {}
+N 1880 -260 1880 0 {}
+N 1880 0 1560 0 {}
+C {lab_pin.sym} 760 -130 0 1 {name=l32 lab=pre_p}
+N 1060 210 960 210 {}
+N 960 210 960 420 {}
+N 960 420 1880 420 {}
+N 1880 420 1940 420 {}
+N 1940 420 1980 420 {}
+N 1740 210 1900 210 {}
+N 1900 210 1940 210 {}
+N 1940 210 1980 210 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 70 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {restores rn during reset only} 2115 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 210 0 0 {name=M16 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {low Vt, trips early on lp} 2115 195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 420 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {restores sn during reset only} 2115 405 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 560 0 0 {name=M18 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {low Vt, trips early on ln} 2115 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 70 0 0 {name=M22 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sets outb against the keeper} 2515 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 210 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears outb straight from ln,} 2515 195 0 0 0.2 0.2 {}
+T {as M21 so that ln and lp load alike} 2515 209 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 420 0 0 {name=M20 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sets out against the keeper} 2515 405 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 560 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears out straight from lp,} 2515 545 0 0 0.2 0.2 {}
+T {sized for the 45 fF route} 2515 559 0 0 0.2 0.2 {}
+N 2020 70 2020 40 {}
+N 2020 40 2020 20 {}
+C {lab_pin.sym} 2020 20 0 0 {name=l33 lab=vdd}
+N 2020 420 2020 390 {}
+N 2020 390 2020 370 {}
+C {lab_pin.sym} 2020 370 0 0 {name=l34 lab=vdd}
+N 2420 70 2420 40 {}
+N 2420 40 2420 20 {}
+C {lab_pin.sym} 2420 20 0 0 {name=l35 lab=vdd}
+N 2420 420 2420 390 {}
+N 2420 390 2420 370 {}
+C {lab_pin.sym} 2420 370 0 0 {name=l36 lab=vdd}
+N 2020 210 2020 240 {}
+N 2020 240 2020 260 {}
+C {lab_pin.sym} 2020 260 0 0 {name=l37 lab=vss}
+N 2020 560 2020 590 {}
+N 2020 590 2020 610 {}
+C {lab_pin.sym} 2020 610 0 0 {name=l38 lab=vss}
+N 2420 210 2420 240 {}
+N 2420 240 2420 260 {}
+C {lab_pin.sym} 2420 260 0 0 {name=l39 lab=vss}
+N 2420 560 2420 590 {}
+N 2420 590 2420 610 {}
+C {lab_pin.sym} 2420 610 0 0 {name=l40 lab=vss}
+N 1980 70 1940 70 {}
+N 1940 70 1940 210 {}
+N 1980 420 1940 420 {}
+N 1940 420 1940 560 {}
+N 1940 560 1980 560 {}
+N 2020 100 2020 140 {}
+N 2020 140 2020 180 {}
+N 2020 450 2020 490 {}
+N 2020 490 2020 530 {}
+N 2020 140 2200 140 {}
+N 2200 140 2340 140 {}
+N 2340 140 2340 70 {}
+N 2340 70 2380 70 {}
+C {lab_pin.sym} 2200 140 0 0 {name=l41 lab=rn}
+N 2020 490 2200 490 {}
+N 2200 490 2340 490 {}
+N 2340 490 2340 420 {}
+N 2340 420 2380 420 {}
+C {lab_pin.sym} 2200 490 0 0 {name=l42 lab=sn}
+N 2420 100 2420 140 {}
+N 2420 140 2420 180 {}
+N 2420 450 2420 490 {}
+N 2420 490 2420 530 {}
+N 1900 210 1900 280 {}
+N 1900 280 2360 350 {}
+N 2360 350 2360 560 {}
+N 2360 560 2380 560 {}
+N 1880 420 1880 350 {}
+N 1880 350 2360 280 {}
+N 2360 280 2360 210 {}
+N 2360 210 2380 210 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 265 0 0 {name=M24 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak keeper, holds out in reset} 2760 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 365 0 0 {name=M25 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak keeper, holds out in reset} 2760 432 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 265 0 0 {name=M26 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak keeper, holds outb in reset} 3060 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 365 0 0 {name=M27 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak keeper, holds outb in reset} 3060 432 0 0 0.2 0.2 {}
+N 2820 265 2820 235 {}
+N 2820 235 2820 215 {}
+C {lab_pin.sym} 2820 215 0 0 {name=l43 lab=vdd}
+N 3120 265 3120 235 {}
+N 3120 235 3120 215 {}
+C {lab_pin.sym} 3120 215 0 0 {name=l44 lab=vdd}
+N 2820 365 2820 395 {}
+N 2820 395 2820 415 {}
+C {lab_pin.sym} 2820 415 0 0 {name=l45 lab=vss}
+N 3120 365 3120 395 {}
+N 3120 395 3120 415 {}
+C {lab_pin.sym} 3120 415 0 0 {name=l46 lab=vss}
+N 2780 265 2740 265 {}
+N 2740 265 2740 365 {}
+N 2740 365 2780 365 {}
+N 2820 295 2820 315 {}
+N 2820 315 2820 335 {}
+N 3080 265 3040 265 {}
+N 3040 265 3040 365 {}
+N 3040 365 3080 365 {}
+N 3120 295 3120 315 {}
+N 3120 315 3120 335 {}
+N 2420 140 2740 140 {}
+N 2740 140 3220 140 {}
+N 2740 140 2740 265 {}
+N 2820 315 2960 315 {}
+N 2960 315 2960 490 {}
+N 3120 315 3220 315 {}
+N 3220 315 3220 140 {}
+N 2420 490 2960 490 {}
+N 2960 490 3040 490 {}
+N 3040 490 3400 490 {}
+N 3040 365 3040 490 {}
+C {lab_pin.sym} 3220 140 0 1 {name=l47 lab=outb}

@@ -45,3 +45,5 @@ Note that the falling threshold step of threshold_settle got slower (1.41 ns at 
 ## Held output
 
 The keepers are weak, so while the latch nodes pass through mid-supply together, the pull-down on the side that loses briefly fights the keeper. With the overdrive held at one sign for four cycles, the held cmp_out moved by at most 0.07 V at ss_cold, 0.08 V at ss_hot, 0.14 V at tt and 0.20 V at ff_cold (1.32 V), never near half supply (scratch run of the comparator_decision stimulus with a 16 ns overdrive period, not a testbench of the project).
+
+The figures above are without wire loads. doc/notes/comparator_wire_load.md follows the decision time once the self-test nets carry their estimated wire loads, and the sizes that changed for them.
