@@ -4,9 +4,15 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAF_CELLS := driver_core power_core detector threshold_select comparator
 NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
+DRAWN_CELLS := driver_core power_core
+GDS := $(DRAWN_CELLS:%=build/gds/%.gds)
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 CONFIG := signoff/hyaxbandpa.toml
+# every configuration in signoff/; the drawn cores first, because they are short
+CONFIGS := signoff/driver_core.toml signoff/power_core.toml $(CONFIG)
 
-.PHONY: all netlist test signoff pending check main plots clean
+.PHONY: all netlist gds test signoff pending check main plots clean
 
 all: netlist
 
@@ -19,26 +25,57 @@ build/netlist/%.spice: design/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# drawn cores from the layout script; CN_SIDE=... overrides the neutralization capacitor's side (um)
+gds: $(GDS)
+
+build/gds/%.gds: layout/cores.py
+	@mkdir -p $(@D); rm -f $@
+	klayout -zz -rd cell=$* -rd out=$@ $(if $(CN_SIDE),-rd cn_side=$(CN_SIDE)) -r layout/cores.py
+	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
 test:
 	python3 -m pytest -q tests
 
-signoff: netlist
-	signoff run $(CONFIG)
+signoff: netlist gds
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # whole circuit at typical: 0 dBm tone, enables, clock and comparator
-main: netlist
+main: netlist gds
 	signoff sim $(CONFIG) top --corner tt
 
-check: netlist test
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+check: netlist gds test
+	@test "$$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | sort)" = "$$(echo $(CONFIGS) | tr ' ' '\n' | sort)" \
+	  || { echo "signoff/ holds a configuration that check does not run"; exit 1; }
+	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 # README plots from the last signoff run; RUN names that run in the titles
 plots:
 	python3 doc/plots.py build/signoff/hyaxbandpa "$(RUN)"
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI;
+# every printout is kept in build/crossings, and a missed row or a run without a figure fails the target
+CROSSINGS := crossings/hyaxbandpa.toml
+CROSSED := ss_cold_high,ff_hot_low,ff_wcs_cold_high,ss_bcs_hot_low
+MIXED := sf_cold_low,sf_hot_low,sf_cold_high,sf_hot_high,fs_cold_low,fs_hot_low,fs_cold_high,fs_hot_high
+
+.PHONY: crossings
+crossings: netlist gds
+	@mkdir -p build/crossings
+	@status=0; \
+	for run in sparam:$(CROSSED) bias_step:$(CROSSED) cm_stability:$(CROSSED) \
+	  detector_step:$(CROSSED),$(MIXED) threshold_settle:$(CROSSED),$(MIXED) \
+	  comparator_decision:$(CROSSED),$(MIXED); do \
+	  bench=$${run%%:*}; log=build/crossings/$$bench.log; \
+	  signoff sim $(CROSSINGS) $$bench --corner $${run#*:} --samples 0 -j 2 > $$log 2>&1 \
+	    || { echo "$$bench: a row missed or a run failed, see $$log"; status=1; }; \
+	  grep -h "^$$bench \|^row " $$log; \
+	  if grep -q "not measured\|gave no value" $$log; then echo "$$bench: a run gave no figure"; status=1; fi; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the
 specification, the plan and the locked limits, and who worked concrete cases
-through it by hand. A second review of the plan added cases R1 to R6. Each
+through it by hand. A second review of the plan added cases R1 to R6, and a
+review of the first release, with its sign-off repeated at crossings of the
+specification's ranges, added R7 to R12. Each
 finding below gives the failing case, its severity, the fix that the design
 now carries and the bench or row that covers it. Bench and row names are those
 of ``signoff/hyaxbandpa.toml``.
@@ -37,9 +39,9 @@ of ``signoff/hyaxbandpa.toml``.
        transformer_inter setting its load so that the driver's own 1 dB point
        clears the needed drive by 2 dB.
      - ``power`` prints ``pinter_dbm`` and ``driver_comp_db``; rows
-       ``dr2_driver_compression`` and ``op1db``. The driver's compression is
-       still above 0.5 dB at ss_cold and ff_cold, which signoff/pending
-       lists.
+       ``dr2_driver_compression`` and ``op1db``. The driver's compression
+       stood above 0.5 dB at ss_cold and ff_cold until the 2f0 traps of R8
+       took the common mode off its drains (doc/notes/driver_compression.md).
    * - DR3
      - The mirror's diode device sits near 0.55 V of drain voltage while the
        pair sits at vdd. DIBL lowers the pair's threshold by about 33 mV and it
@@ -124,8 +126,8 @@ of ``signoff/hyaxbandpa.toml``.
      - major
      - Each drawn core gets a configuration of kind analog of its own, where
        the layout fault lives.
-     - Not built yet (the cores are drawn in the second release); listed in
-       ``signoff/pending``.
+     - The fault ``driver_cn_via_missing`` in ``signoff/driver_core.toml``,
+       caught by ``lvs``.
    * - R1
      - Nothing checks the comparator's answer on transistors. With th_sel
        inverted, a dead divider or swapped comparator inputs, every row still
@@ -134,12 +136,9 @@ of ``signoff/hyaxbandpa.toml``.
      - The whole-circuit bench reads cmp_out at each threshold, with vth_lo
        at 8 dBm and vth_hi at the top of the comparator's input range.
      - ``top`` prints ``cmp_lo_ok`` and ``cmp_hi_ok``; rows ``r1_cmp_low``,
-       ``r1_cmp_high`` at every corner. Still open at tt and ff_cold: the
-       0 dBm tone saturates the output above the detector level that the
-       comparator's range reaches, so no threshold sits above it; rows
-       ``detector_half_range`` and ``detector_monotonic`` measure the
-       detector's scale. The sequencer's pass, fail and done bits are not
-       built yet.
+       ``r1_cmp_high`` at every corner, met everywhere since the 4:1 divider
+       and the thresholds of R9 and R12. The sequencer's pass, fail and done
+       bits are not built yet.
    * - R2
      - With 20 pF of tester load straight on det_out, the detector's output
        resistance gives 110 ns of settling, so the first comparison reads up to
@@ -183,3 +182,69 @@ of ``signoff/hyaxbandpa.toml``.
        clk and the state machine do.
      - Not built yet; the rule and a logic-bench case with clk stopped stand
        in ``signoff/pending``.
+   * - R7
+     - At ss with worst-case passives and 1.32 V the amplifier is only
+       conditionally stable (K = 0.50, mu = 0.96 near 12.8 GHz at -20 C,
+       K = 0.47 at 27 C). The worst-case MIM over-neutralizes both pairs by
+       about 15 %, and the locked slow corners at 1.08 V never see it.
+     - critical
+     - 790 ohm of rppd from each power gate to its tap in transformer_inter,
+       which holds K near 2.5 there on the schematic for 0.7 dB of gain
+       (doc/notes/interstage_gate_damping.md). Cn is re-centred on the
+       extracted cores (doc/notes/core_isolation_extracted.md).
+     - rows ``r7_k_min_high_supply`` and ``r7_mu_min_high_supply``
+       (``sparam`` at 1.32 V at ss_hot and ss_cold); ``make crossings``
+       (doc/notes/crossings.md).
+   * - R8
+     - At OP1dB (tt) vdd carries 82 mV at 20 GHz and the power drains 181 mV
+       of common mode at 20 GHz. A bypass at the tap barely helps, because
+       the drains reach it through the winding's common-mode inductance.
+     - major
+     - Each drain tap is a node of its own, reached from the supply through
+       its lead, with a damped cap_cmim trap that brings the winding's
+       common-mode inductance to series resonance at 20 GHz
+       (doc/notes/drain_tap_trap.md).
+     - ``power`` prints the ripple, the drains' common mode at 20 GHz and the
+       peak drain-source voltage at OP1dB; rows ``r8_vdd_ripple_20g``,
+       ``r8_vds_op1db``, ``r8_power_drain_cm_20g``. ``cm_stability`` under
+       the 0 dBm tone and at ss_cold, 1.32 V; rows ``r8_*_cm_tone`` and
+       ``r8_*_cm_high_supply``.
+   * - R9
+     - The inner node clips 60 to 80 mV below vdd, so on a 4:1 scale a
+       threshold above the highest saturated output can never be crossed at
+       the low supply, and a railed detector passes the window.
+     - major
+     - A 4:1 divider, and vth_hi set for each process and test supply from
+       the part's own trim, above its saturated level and below the
+       detector's ceiling at that supply (doc/notes/detector_selftest_window.md).
+     - ``top`` measures the ceiling with the detector forced to it; rows
+       ``r9_vth_hi_headroom`` and ``r9_railed_detector``; the fault
+       ``detector_feedback_open``.
+   * - R10
+     - Extraction is capacitance only, so a source return through a narrow
+       ring would go unseen. About 1.5 ohm to one vss port lifts the power
+       sources by 36 mV at OP1dB.
+     - major
+     - Sources return on a stacked Metal3 to Metal5 plate with vss taken at
+       eight straps; the resistance of the drawn paths is computed by hand.
+     - doc/notes/core_path_resistance.md (power pair: 0.157 ohm a drain side,
+       0.088 ohm for the sources); ``quiescent`` on the extracted cores.
+   * - R11
+     - One self-test inside the whole-circuit bench takes 38 cycles, and
+       three window cases in one deck reach the bench's limit. Read at the end
+       of a dwell, the synchronizer would latch a decision from before bias
+       and detector settle.
+     - minor (major for CI)
+     - The window cases run as separate short decks, and the synchronizer is
+       read two edges after each dwell.
+     - Not built yet (the sequencer comes in the third release); listed in
+       ``signoff/pending``.
+   * - R12
+     - The top bench used the detector's trim at tt at every corner, so at
+       ss_hot and ff_cold the window was off by the detector's untrimmed
+       process spread.
+     - major
+     - The top bench trims the detector of its own process at 27 C and
+       1.2 V before it runs, as a tester would.
+     - ``top`` (a command bench); rows ``r1_cmp_low`` and ``r1_cmp_high`` at
+       every corner.

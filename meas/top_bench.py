@@ -23,6 +23,9 @@ HIGH_DBM_1V2 = {"ss": 15.3, "tt": 15.3, "ff": 15.3}
 # starves the replica far beyond any RF level, so the loop rails
 RAIL_OFFSET = -0.3
 RAILED_STOP = "46n"
+# the forced ceiling needs no tone, and without it the run can take 10 ps steps
+RAILED_PIN_DBM = -200.0
+RAILED_STEP = "10p"
 
 
 # window
@@ -51,9 +54,10 @@ def thresholds(trim, process, vdd):
 
 # decks
 
-def whole_circuit_deck(template, includes, params, stop=None):
+def whole_circuit_deck(template, includes, params, stop=None, max_step=None):
     """The top deck with the run's includes after its title, its tester parameters set and,
-    if stop is given, its transient ending there. Every parameter must be set exactly once."""
+    if given, its transient ending at stop with print and largest steps of max_step.
+    Every parameter must be set exactly once."""
     lines = template.splitlines()
     if len(lines) < 2:
         raise BenchError("the top deck is empty")
@@ -68,10 +72,14 @@ def whole_circuit_deck(template, includes, params, stop=None):
             found[name] += 1
         if re.match(r"tran\s", line):
             transients += 1
+            fields = line.split()
             if stop is not None:
-                fields = line.split()
                 fields[2] = stop
-                line = " ".join(fields)
+            if max_step is not None:
+                if len(fields) != 5:
+                    raise BenchError("the top deck's transient must give its largest step")
+                fields[1] = fields[4] = max_step
+            line = " ".join(fields)
         out.append(line)
     missing = [name for name, count in found.items() if count != 1]
     if missing or transients != 1:
@@ -116,7 +124,8 @@ def main():
 
     # railed run, th_sel high from the start; moving the tone record away keeps a stale file from being read
     os.replace(os.path.join(folder, "top_wave.txt"), os.path.join(folder, "tone_wave.txt"))
-    deck = whole_circuit_deck(template, railed, {**params, "sel_at": 0.1e-9}, RAILED_STOP)
+    deck = whole_circuit_deck(template, railed, {**params, "sel_at": 0.1e-9, "pin_dbm": RAILED_PIN_DBM},
+                              RAILED_STOP, RAILED_STEP)
     detector_bench.run_deck(folder, "railed", deck)
     t, _, cmp_out, clk, half = rfmeas.read_wrdata(os.path.join(folder, "top_wave.txt"), 5)
     rail = top_post.railed_figures(t, cmp_out, clk, half, vdd)

@@ -95,6 +95,13 @@ def test_deck_can_end_the_transient_early():
     assert ".param sel_at = 1e-10" in deck.splitlines()
 
 
+def test_deck_can_take_larger_steps():
+    deck = top_bench.whole_circuit_deck(TEMPLATE, [], {}, "46n", "10p")
+    assert "tran 10p 46n 0 10p" in deck.splitlines()
+    with pytest.raises(BenchError):
+        top_bench.whole_circuit_deck(TEMPLATE.replace("tran 1p 57n 0 1p", "tran 1p 57n"), [], {}, None, "10p")
+
+
 def test_deck_with_a_missing_or_doubled_parameter_fails():
     with pytest.raises(BenchError):
         top_bench.whole_circuit_deck(TEMPLATE, [], {"vth_mid_v": 0.1})
@@ -108,8 +115,11 @@ def test_deck_with_a_missing_or_doubled_parameter_fails():
 def test_the_top_deck_takes_every_tester_setting():
     template = open(os.path.join(ROOT, top_bench.DECK)).read()
     deck = top_bench.whole_circuit_deck(template, ["h"], {"trim_v": 0.5, "vth_lo_v": 0.07, "vth_hi_v": 0.24,
-                                                          "sel_at": 1e-10}, top_bench.RAILED_STOP)
-    assert f"tran 1p {top_bench.RAILED_STOP} 0 1p" in deck
+                                                          "sel_at": 1e-10, "pin_dbm": top_bench.RAILED_PIN_DBM},
+                                        top_bench.RAILED_STOP, top_bench.RAILED_STEP)
+    step = top_bench.RAILED_STEP
+    assert f"tran {step} {top_bench.RAILED_STOP} 0 {step}" in deck
+    assert f".param pin_dbm = {top_bench.RAILED_PIN_DBM:.6g}" in deck
 
 
 def test_cell_includes_add_the_standard_cells_and_a_railed_copy(tmp_path, monkeypatch):

@@ -1,0 +1,141 @@
+# Crossings of process, supply, temperature and passives
+
+The locked corners pair the slow process with the low supply and the fast process with the high supply, and the passives always move with the transistors. A part can also be slow and cold at 1.32 V, or fast and hot at 1.08 V, and its MIM and rppd need not follow its MOS. Before the corners count as closed, each block's shortest testbench runs once at those crossings. CI never runs them.
+
+`make crossings` runs them from crossings/hyaxbandpa.toml. That configuration includes signoff/hyaxbandpa.toml, so it uses the very testbenches and rows of CI and only adds the corners below. Because it lives outside signoff/, CI does not pick it up. The target calls `signoff sim crossings/hyaxbandpa.toml BENCH --corner ... --samples 0 -j 2` once for each testbench, keeps every printout in build/crossings/BENCH.log, prints the figures and row verdicts, and fails when a row misses or a run gives no figure. The simulation folders are build/signoff/hyaxbandpa_crossings.sim.BENCH. With `--corner` given, signoff judges every row of the testbench at every crossing, including rows that CI holds at fewer corners (dr7_decision_time at ss_cold only). Rows with `at = {vdd = 1.32}` (r7_k_min_high_supply and the like) make signoff run their testbench once more at 1.32 V at each crossing, which adds ff_hot_low and ss_bcs_hot_low at 1.32 V to sparam and cm_stability. A whole pass took about 14 minutes on two cores while the cores were schematics. With the extracted cores one cm_stability run takes about 14 minutes, so a pass is closer to 45 minutes.
+
+## Corners
+
+| Corner | Process | vdd (V) | Temp (C) | res, cap, hbt |
+|---|---|---|---|---|
+| ss_cold_high | ss | 1.32 | -20 | wcs |
+| ff_hot_low | ff | 1.08 | 85 | bcs |
+| ff_wcs_cold_high | ff | 1.32 | -20 | wcs |
+| ss_bcs_hot_low | ss | 1.08 | 85 | bcs |
+| sf_cold_low, sf_hot_low, sf_cold_high, sf_hot_high | sf | 1.08 or 1.32 | -20 or 85 | typical |
+| fs_cold_low, fs_hot_low, fs_cold_high, fs_hot_high | fs | 1.08 or 1.32 | -20 or 85 | typical |
+
+| Block | Testbench | Corners |
+|---|---|---|
+| amplifier (S-parameters, K and mu) | sparam | the first four |
+| bias of both cores | bias_step | the first four |
+| common-mode stability of both cores | cm_stability | the first four |
+| detector | detector_step | all twelve |
+| threshold_select | threshold_settle | all twelve |
+| comparator | comparator_decision | all twelve |
+
+The mixed corners run at both supply ends, because the end that hurts differs by block. The comparator and threshold_select are slowest at 1.08 V, and the detector at 85 C.
+
+## Run of this release
+
+A pass of `make crossings` on commit 60e855b, stopped during the extra 1.32 V runs of cm_stability, with uncommitted changes in the working tree: the redrawn threshold_select and comparator with the self-test wire loads, the clock buffer and the bias capacitor (doc/notes/comparator_wire_load.md), the new comparator_decision pattern, and the drawn cores. signoff/hyaxbandpa.toml had just gained the cores' layout keys, so sparam, bias_step and cm_stability simulate driver_core and power_core as Magic extracts them (capacitance only) and everything else as schematics. detector_step, threshold_settle and comparator_decision are schematic only.
+
+### sparam
+
+| Corner | s21_db_10g | k_min | mu_min | s11_max_db |
+|---|---|---|---|---|
+| ss_cold_high | 21.23 | 7.03 | 1.013 | -3.66 |
+| ff_hot_low | 17.86 | 16.2 | 1.018 | -7.71 |
+| ff_wcs_cold_high | 22.18 | 10.2 | 1.013 | -3.47 |
+| ss_bcs_hot_low | 16.25 | 29.9 | 1.018 | -8.38 |
+| ff_hot_low at 1.32 V | 19.94 | 20.6 | 1.018 | -7.89 |
+| ss_bcs_hot_low at 1.32 V | 18.70 | 36.4 | 1.018 | -8.47 |
+
+s21_10g (at least 12 dB), k_min and mu_min (above 1), and r7_k_min_high_supply and r7_mu_min_high_supply (the same limits at 1.32 V) are met at every crossing. The stretch row s11_band (below -10 dB) misses at every crossing, and with worst-case MIM at 1.32 V the input match is much worse (-3.7 and -3.5 dB) than at the locked corners.
+
+The pass before, on the same commit with the cores still simulated as schematics, gave K = -1.84 and mu = -0.023 at ss_cold_high and K = -1.83 and mu = 0.050 at ff_wcs_cold_high, and at 1.32 V K = 0.884 (ff_hot_low) and -0.167 (ss_bcs_hot_low). The amplifier with schematic cores is unstable at the crossings with worst-case MIM and 1.32 V. Between the two passes the cores went from schematics with estimated port loads to their Magic extraction. Those figures should be watched whenever the cores' layout or Cn changes.
+
+### bias_step
+
+| Corner | drv_settle_ns | pwr_settle_ns | drv_id_final_ma | pwr_id_final_ma |
+|---|---|---|---|---|
+| ss_cold_high | 11.52 | 11.95 | 8.74 | 6.93 |
+| ff_hot_low | 8.52 | 8.73 | 8.72 | 7.12 |
+| ff_wcs_cold_high | 10.77 | 11.20 | 9.86 | 7.94 |
+| ss_bcs_hot_low | 9.52 | 9.72 | 7.29 | 5.89 |
+
+dr9_driver_settle and dr9_power_settle (at most 16 ns) are met at all four.
+
+### cm_stability
+
+| Corner | drv_cm_decay | pwr_cm_decay | drv_cm_decay_tone | pwr_cm_decay_tone |
+|---|---|---|---|---|
+| ss_cold_high | 0.00036 | 0.00019 | 0.0028 | 0.035 |
+| ff_hot_low | 0.00017 | 0.00012 | 0.0005 | 0.0063 |
+| ff_wcs_cold_high | 0.00034 | 0.00012 | 0.0061 | 0.025 |
+| ss_bcs_hot_low | 0.00160 | 0.00006 | 0.0029 | 0.028 |
+
+dr8_driver_cm and dr8_power_cm, and r8_driver_cm_tone and r8_power_cm_tone (all at most 0.1), are met at all four, the closest being the power pair under the tone at ss_cold_high (0.035). With the extracted cores one run of this testbench took about 14 minutes, and the pass was stopped during the extra runs at 1.32 V that r8_driver_cm_high_supply and r8_power_cm_high_supply ask for, so those two rows have no figure from the crossings yet. The four figures above are read from the run folders.
+
+### detector_step
+
+Figures from the pass before, on the same commit and the same detector schematic.
+
+| Corner | settle_ns | half_final_v (V) | det_out_settle_ns |
+|---|---|---|---|
+| ss_cold_high | 6.81 | 0.072 | 9946 |
+| ff_hot_low | 12.37 | 0.063 | 8286 |
+| ff_wcs_cold_high | 7.62 | 0.070 | 9946 |
+| ss_bcs_hot_low | 10.16 | 0.067 | 8286 |
+| sf_cold_low | 4.87 | 0.069 | 9046 |
+| sf_hot_low | 7.22 | 0.069 | 9206 |
+| sf_cold_high | 4.46 | 0.069 | 9046 |
+| sf_hot_high | 6.73 | 0.068 | 9206 |
+| fs_cold_low | 5.66 | 0.068 | 9046 |
+| fs_hot_low | 12.07 | 0.067 | 9206 |
+| fs_cold_high | 5.15 | 0.067 | 9046 |
+| fs_hot_high | 11.07 | 0.066 | 9206 |
+
+detector_settle (at most 10 ns) misses at four hot crossings: ff_hot_low (12.37 ns), fs_hot_low (12.07 ns), fs_hot_high (11.07 ns) and ss_bcs_hot_low (10.16 ns). Each has the fast PMOS or best-case passives at 85 C. It is met at the other eight. det_out_settle_ns has no row.
+
+### threshold_settle
+
+Figures from `signoff sim crossings/hyaxbandpa.toml threshold_settle --corner ...` on the same tree, with the final comparator as the load.
+
+| Corner | rise (ns) | fall (ns) | ths_settle_ns |
+|---|---|---|---|
+| ss_cold_high | 0.96 | 1.53 | 1.53 |
+| ff_hot_low | 0.93 | 1.61 | 1.61 |
+| ff_wcs_cold_high | 0.96 | 1.83 | 1.83 |
+| ss_bcs_hot_low | 1.00 | 1.37 | 1.37 |
+| sf_cold_low | 1.03 | 1.46 | 1.46 |
+| sf_hot_low | 1.01 | 1.63 | 1.63 |
+| sf_cold_high | 0.96 | 1.74 | 1.74 |
+| sf_hot_high | 0.94 | 1.69 | 1.69 |
+| fs_cold_low | 0.96 | 1.36 | 1.36 |
+| fs_hot_low | 0.94 | 1.44 | 1.44 |
+| fs_cold_high | 0.91 | 1.50 | 1.50 |
+| fs_hot_high | 0.90 | 1.64 | 1.64 |
+
+threshold_settle (at most 2 ns) is met at all twelve, the worst being 1.83 ns at ff_wcs_cold_high.
+
+### comparator_decision
+
+Figures from `signoff sim crossings/hyaxbandpa.toml comparator_decision --corner ...` on the same tree, final comparator.
+
+| Corner | decision_ns | wrong_decisions | supply_ma |
+|---|---|---|---|
+| ss_cold_high | 0.283 | 0 | 0.163 |
+| ff_hot_low | 0.297 | 0 | 0.167 |
+| ff_wcs_cold_high | 0.195 | 0 | 0.193 |
+| ss_bcs_hot_low | 0.483 | 0 | 0.133 |
+| sf_cold_low | 0.361 | 0 | 0.136 |
+| sf_hot_low | 0.361 | 0 | 0.146 |
+| sf_cold_high | 0.227 | 0 | 0.189 |
+| sf_hot_high | 0.254 | 0 | 0.205 |
+| fs_cold_low | 0.388 | 0 | 0.127 |
+| fs_hot_low | 0.390 | 0 | 0.137 |
+| fs_cold_high | 0.238 | 0 | 0.179 |
+| fs_hot_high | 0.263 | 0 | 0.194 |
+
+dr7_wrong_decisions (0) is met at all twelve. dr7_decision_time is set at ss_cold only, but the 0.5 ns limit also holds at every crossing, the closest being ss_bcs_hot_low at 0.483 ns.
+
+### Misses
+
+| Row | Limit | Crossing and figure |
+|---|---|---|
+| detector_settle | at most 10 ns | ff_hot_low 12.37, fs_hot_low 12.07, fs_hot_high 11.07, ss_bcs_hot_low 10.16 |
+| k_min, mu_min (schematic cores, pass before) | above 1 | ss_cold_high -1.84 and -0.023, ff_wcs_cold_high -1.83 and 0.050 |
+| r7_k_min_high_supply, r7_mu_min_high_supply (schematic cores, pass before) | above 1 | K from -1.84 to 0.884 and mu from -0.023 to 0.992 at all four crossings |
+| s11_band (stretch) | below -10 dB | -8.38 to -3.47 at every crossing |
+| r8_driver_cm_high_supply, r8_power_cm_high_supply | at most 0.1 | not run, the pass was stopped |
