@@ -118,10 +118,10 @@ C {lab_pin.sym} 860 -280 0 1 {name=l21 lab=vg}
 N 520 -320 460 -320 {lab=}
 C {lab_pin.sym} 460 -320 0 0 {name=l22 lab=vz}
 T {Detector (left) and replica (right), balanced through the PMOS mirror} 1940 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -440 0 1 {name=M15 l=0.5u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -440 0 1 {name=M15 l=0.3u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -440 0 0 {name=l23 lab=vdd}
-T {mirror diode on the detector side} 2165 -426 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -440 0 0 {name=M16 l=0.5u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror diode, 0.3 um keeps its pole above the crossover} 1991 -426 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -440 0 0 {name=M16 l=0.3u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -440 0 1 {name=l24 lab=vdd}
 T {mirror output into the first gain node} 2650 -426 0 0 0.2 0.2 {}
 N 2380 -470 2380 -600 {lab=}
@@ -216,7 +216,7 @@ N 1740 310 1740 460 {lab=}
 N 1740 170 1870 170 {lab=}
 N 1930 170 2140 170 {lab=}
 T {Second stage, output stage and the 4:1 divider to the comparator} 3080 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -440 0 0 {name=M17 l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -440 0 0 {name=M17 l=0.3u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 -440 0 1 {name=l37 lab=vdd}
 T {second stage, matches mirror density} 3550 -426 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 80 0 0 {name=M18 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -233,10 +233,10 @@ C {lab_pin.sym} 3440 80 0 0 {name=l39 lab=vg}
 N 2620 -380 3140 -380 {lab=}
 N 3140 -440 3480 -440 {lab=}
 N 3140 -440 3140 -220 {lab=}
-C {sg13g2_pr/rppd.sym} 3220 -220 1 0 {name=R17 w=1e-6 l=24.879e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {Miller zero nulling resistor} 3142 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3400 -220 1 0 {name=C10 model=cap_cmim w=10.275e-6 l=10.275e-6 m=1 spiceprefix=X}
-T {Miller compensation} 3347 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3220 -220 1 0 {name=R17 w=1e-6 l=28.000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {7.3 kohm zero nulling} 3142 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3400 -220 1 0 {name=C10 model=cap_cmim w=9.000e-6 l=9.000e-6 m=1 spiceprefix=X}
+T {123 fF Miller compensation} 3347 -190 0 0 0.2 0.2 {}
 N 3140 -220 3190 -220 {lab=}
 N 3250 -220 3370 -220 {lab=}
 N 3430 -220 3520 -220 {lab=}
