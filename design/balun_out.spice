@@ -23,12 +23,12 @@ Kps1 Lpri_n Lsec 0.6915
 Xtune_pri dp dn cap_cmim w=6.870u l=6.870u
 Xtune_sec rf vss cap_cmim w=14.523u l=14.523u
 
-* drain tap lead to the supply bus, about 450 um
-Llead tap lead_i 0.45n
-Rlead lead_i vdd 0.225
+* feed line from the drain tap to the supply bus, about 450 um
+Lfeed tap feed_i 0.45n
+Rfeed feed_i vdd 0.225
 
 * 2f0 trap: the drains' common mode sees L(1-k)/2 = 0.12 nH down to the tap, which this 0.66 pF
-* (with the lead beside it) brings to series resonance at 20 GHz; 2.5 ohm keeps it damped
+* (with the feed line beside it) brings to series resonance at 20 GHz; 2.5 ohm keeps it damped
 Xtrap_c tap trap_m cap_cmim w=21u l=21u
 Xtrap_r trap_m vss vss rppd w=80u l=0.5u b=0
 .ends balun_out

@@ -27,12 +27,12 @@ Kps3 Lpri_n Lsec_n 0.6375
 
 * the pair capacitances tune both windings, so no tuning capacitor is placed
 
-* drain tap lead to the supply bus, about 450 um
-Llead tap lead_i 0.45n
-Rlead lead_i vdd 0.225
+* feed line from the drain tap to the supply bus, about 450 um
+Lfeed tap feed_i 0.45n
+Rfeed feed_i vdd 0.225
 
 * 2f0 trap: the drains' common mode sees L(1-k)/2 = 34 pH down to the tap, which this 2 pF
-* (with the lead beside it) brings to series resonance at 20 GHz; 2.5 ohm keeps it damped
+* (with the feed line beside it) brings to series resonance at 20 GHz; 2.5 ohm keeps it damped
 Xtrap_c tap trap_m cap_cmim w=36.5u l=36.5u
 Xtrap_r trap_m vss vss rppd w=80u l=0.5u b=0
 

@@ -201,7 +201,7 @@ of ``signoff/hyaxbandpa.toml``.
        the drains reach it through the winding's common-mode inductance.
      - major
      - Each drain tap is a node of its own, reached from the supply through
-       its lead, with a damped cap_cmim trap that brings the winding's
+       its feed line, with a damped cap_cmim trap that brings the winding's
        common-mode inductance to series resonance at 20 GHz
        (doc/notes/drain_tap_trap.md).
      - ``power`` prints the ripple, the drains' common mode at 20 GHz and the

@@ -38,7 +38,7 @@ def sparameters(spec, out, label):
         match.plot(freq / 1e9, 20 * np.log10(np.abs(s11)), label=corner)
     gain.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", ylim=(-30, 30))
     match.set(xlabel="frequency (GHz)", ylabel="S11 (dB)", xlim=(5, 15))
-    finish(fig, (gain, match), f"S-parameters, schematic, sparam bench of {label}", out)
+    finish(fig, (gain, match), f"S-parameters, cores extracted, sparam bench of {label}", out)
 
 
 def power_sweep(spec, out, label):
@@ -49,7 +49,7 @@ def power_sweep(spec, out, label):
         pae.plot(sweep["pout"], sweep["pae"], marker=".", label=corner)
     pout.set(xlabel="available input power (dBm)", ylabel="output power (dBm)")
     pae.set(xlabel="output power (dBm)", ylabel="PAE (%)")
-    finish(fig, (pout, pae), f"10 GHz power sweep, schematic, power bench of {label}", out)
+    finish(fig, (pout, pae), f"10 GHz power sweep, cores extracted, power bench of {label}", out)
 
 
 def main():

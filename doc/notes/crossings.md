@@ -88,6 +88,17 @@ Figures from the pass before, on the same commit and the same detector schematic
 
 detector_settle (at most 10 ns) misses at four hot crossings: ff_hot_low (12.37 ns), fs_hot_low (12.07 ns), fs_hot_high (11.07 ns) and ss_bcs_hot_low (10.16 ns). Each has the fast PMOS or best-case passives at 85 C. It is met at the other eight. det_out_settle_ns has no row.
 
+The detector was mended for this at its cause (doc/notes/detector_settling_hot.md) and the testbench was run again at all twelve crossings, `signoff sim crossings/hyaxbandpa.toml detector_step --corner ... --samples 0`, schematic, on the detector of commit 9018860:
+
+| Corner | settle_ns | | Corner | settle_ns | | Corner | settle_ns |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high | 5.32 | | sf_cold_low | 5.00 | | fs_cold_low | 3.20 |
+| ff_hot_low | 8.87 | | sf_hot_low | 6.45 | | fs_hot_low | 7.05 |
+| ff_wcs_cold_high | 6.03 | | sf_cold_high | 4.98 | | fs_cold_high | 5.10 |
+| ss_bcs_hot_low | 5.42 | | sf_hot_high | 6.21 | | fs_hot_high | 6.73 |
+
+detector_settle is met at all twelve, and the worst case stays in CI as the row crossing_detector_settle_hot (ff_cold at 85 C and 1.08 V).
+
 ### threshold_settle
 
 Figures from `signoff sim crossings/hyaxbandpa.toml threshold_settle --corner ...` on the same tree, with the final comparator as the load.
@@ -134,7 +145,7 @@ dr7_wrong_decisions (0) is met at all twelve. dr7_decision_time is set at ss_col
 
 | Row | Limit | Crossing and figure |
 |---|---|---|
-| detector_settle | at most 10 ns | ff_hot_low 12.37, fs_hot_low 12.07, fs_hot_high 11.07, ss_bcs_hot_low 10.16 |
+| detector_settle (before the detector's fix) | at most 10 ns | ff_hot_low 12.37, fs_hot_low 12.07, fs_hot_high 11.07, ss_bcs_hot_low 10.16; met at all twelve since |
 | k_min, mu_min (schematic cores, pass before) | above 1 | ss_cold_high -1.84 and -0.023, ff_wcs_cold_high -1.83 and 0.050 |
 | r7_k_min_high_supply, r7_mu_min_high_supply (schematic cores, pass before) | above 1 | K from -1.84 to 0.884 and mu from -0.023 to 0.992 at all four crossings |
 | s11_band (stretch) | below -10 dB | -8.38 to -3.47 at every crossing |
