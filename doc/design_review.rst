@@ -41,7 +41,9 @@ of ``signoff/hyaxbandpa.toml``.
      - ``power`` prints ``pinter_dbm`` and ``driver_comp_db``; rows
        ``dr2_driver_compression`` and ``op1db``. The driver's compression
        stood above 0.5 dB at ss_cold and ff_cold until the 2f0 traps of R8
-       took the common mode off its drains (doc/notes/driver_compression.md).
+       took the common mode off its drains. On the extracted cores it is
+       0.57 dB at ss_hot, which signoff/pending lists
+       (doc/notes/driver_compression.md).
    * - DR3
      - The mirror's diode device sits near 0.55 V of drain voltage while the
        pair sits at vdd. DIBL lowers the pair's threshold by about 33 mV and it
@@ -189,9 +191,10 @@ of ``signoff/hyaxbandpa.toml``.
        about 15 %, and the locked slow corners at 1.08 V never see it.
      - critical
      - 790 ohm of rppd from each power gate to its tap in transformer_inter,
-       which holds K near 2.5 there on the schematic for 0.7 dB of gain
+       which held K near 2.5 there on the schematic for 0.7 dB of gain
        (doc/notes/interstage_gate_damping.md). Cn is re-centred on the
-       extracted cores (doc/notes/core_isolation_extracted.md).
+       extracted cores (doc/notes/core_isolation_extracted.md), where K is
+       7.0 and 8.0 at 1.32 V at the slow corners.
      - rows ``r7_k_min_high_supply`` and ``r7_mu_min_high_supply``
        (``sparam`` at 1.32 V at ss_hot and ss_cold); ``make crossings``
        (doc/notes/crossings.md).

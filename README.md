@@ -2,7 +2,7 @@
 
 hyaxbandpa is the 10 GHz transmit power amplifier of a wearable Doppler radar, designed at transistor level on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rppd) and run from a single 1.2 V rail (1.08 to 1.32 V, -20 to 85 C). A single-ended 50 ohm input is split by an input balun, amplified by two capacitively neutralized differential common-source stages, and recombined by an output balun into a 50 ohm load. A square-law detector on the output gives the production tester a DC level, and a clocked comparator checks that level against one of two tester thresholds, so that output power can be screened without an RF probe.
 
-This is the first release: every block is transistors, simulated as schematics at the typical, slow and fast corners. Layout, the real-number model and the self-test sequencer come in later releases.
+This is the second release. Both neutralized cores are drawn in KLayout and extracted, and every binding row of the specification is simulated with the extracted cores in place, at the typical, slow and fast corners. The detector, the threshold selector and the comparator stay schematics with estimated wire loads. The real-number model and the self-test sequencer come in the next release.
 
 ## Block diagram
 
@@ -13,34 +13,46 @@ rf_in --> [1:2, Q 10] --> [class A pair, Cn] --> [2:2, Q 10] ------> [class AB p
               +-<- bias ------+      iref_drv        +-<- bias -+---------+      iref_pwr                        |
                                      en_drv                                      en_pwr             detector <---+ <-- det_trim
                                                                                                        | 100 kohm --> det_out (test pin)
-                      vth_lo, vth_hi --> threshold_select --> comparator <-- det_half (2:1) ------------+
+                      vth_lo, vth_hi --> threshold_select --> comparator <-- det_half (4:1) ------------+
                                                ^ th_sel           | <-- clk
                                                                   +--> cmp_out
 ```
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), made by `make check` (`signoff run`) on commit b894f7c in a fresh clone. Empty cells are corners at which the specification does not set the row.
+Every figure below comes from one run of `.ci/run` (`make check`, which is `signoff run` on every configuration) on commit 20298dd in a fresh clone. In that run driver_core and power_core are simulated as Magic extracts their layouts (capacitance only), and the detector, threshold_select, comparator and the kit's standard cells as schematics. The commits after 20298dd rename two elements of the winding models and touch documents and a test case only. Empty cells are corners at which the specification does not set the row.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 10 GHz (dB) | at least 12 | 18.72 | 14.42 | 17.13 | 22.39 |
-| S21 at 10 GHz, worst of 30 mismatch samples (dB) | at least 11 | | 13.66 | 16.25 | |
-| Rollett K, least from 1 to 30 GHz | above 1 | 1250 | 5.56 | 7.50 | 5.86 |
-| mu, least from 1 to 30 GHz | above 1 | 1.017 | 1.014 | 1.014 | 1.021 |
-| S11 from 9.5 to 10.5 GHz (dB), stretch | below -10 | -10.57 | -7.83 | -7.32 | -7.32 |
-| OP1dB at 10 GHz (dBm) | at least 8 | 11.40 | 10.50 | 10.66 | 11.47 |
-| PAE at OP1dB (%) | at least 10 | 27.5 | 25.8 | 27.7 | 26.2 |
-| Peak PAE (%), stretch | at least 18 | 32.4 | | | |
-| Power stage peak Vds over the sweep to +2 dBm in (V), reported | none | 2.95 | 2.23 | 2.54 | 3.64 |
-| Quiescent supply power (mW) | at most 25 | 22.1 | | | |
-| Detector reading error, -5 dBm to 14 dBm, after the trim (dB) | at most 2 | 0.79 | 0.70 | | 1.42 |
-| Detector settling to 1% (ns) | at most 10 | 7.67 | 8.51 | 7.11 | 6.24 |
-| Whole circuit, 0 dBm tone: output power (dBm) | at least 8 | 14.10 | 11.99 | 13.20 | 15.38 |
-| Whole circuit: cmp_out right with vth_lo (8 dBm) selected | 1 | 1 | 1 | 1 | 1 |
-| Whole circuit: cmp_out right with vth_hi (top of range) selected | 1 | 0 | 1 | 1 | 0 |
+| S21 at 10 GHz (dB) | at least 12 | 19.57 | 16.73 | 18.58 | 21.22 |
+| S21 at 10 GHz, worst of 30 mismatch samples (dB) | at least 11 | | 16.34 | 18.08 | |
+| Rollett K, least from 1 to 30 GHz | above 1 | 3509 | 17.6 | 17.3 | 13.0 |
+| mu, least from 1 to 30 GHz | above 1 | 1.015 | 1.013 | 1.013 | 1.018 |
+| K at 1.32 V | above 1 | | 7.96 | 7.03 | |
+| S11 from 9.5 to 10.5 GHz (dB), stretch | below -10 | -5.31 | -3.75 | -3.59 | -7.51 |
+| OP1dB at 10 GHz (dBm) | at least 8 | 13.04 | 11.86 | 12.37 | 13.79 |
+| PAE at OP1dB (%) | at least 10 | 32.9 | 31.6 | 34.0 | 32.7 |
+| Peak PAE (%), stretch | at least 18 | 33.5 | | | |
+| Power stage peak Vds at OP1dB (V), reported | none | 2.27 | 1.99 | 2.05 | 2.51 |
+| Power stage peak Vds over the sweep to +2 dBm in (V), reported | none | 2.48 | 2.15 | 2.24 | 2.76 |
+| vdd ripple at 20 GHz at OP1dB (mV) | at most 30 | 13.7 | 13.2 | 12.8 | 14.0 |
+| Driver's own compression at OP1dB (dB) | at most 0.5 | 0.30 | 0.57 | 0.34 | 0.09 |
+| Quiescent supply power (mW) | at most 25 | 22.2 | | | |
+| Detector reading error, -5 dBm to 14 dBm, after the trim (dB) | at most 2 | 0.65 | 0.79 | | 1.23 |
+| Detector settling to 1% (ns) | at most 10 | 4.62 | 7.93 | 5.59 | 3.95 |
+| Whole circuit, 0 dBm tone: output power (dBm) | at least 8 | 14.12 | 12.77 | 13.36 | 15.01 |
+| Whole circuit: cmp_out right with vth_lo (8 dBm) and with vth_hi | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| Whole circuit: headroom of the detector's ceiling over vth_hi (mV) | at least 20 | 49.2 | 52.6 | 56.3 | 40.9 |
+| Comparator decision at 2.5 mV overdrive (ns) | at most 0.5 | | | 0.495 | |
 
-The S21 peak lies near 11 GHz, because the interstage is tuned high on purpose (see Signal path). The peak drain-source voltage of the power pair is well above the 1.5 V that the kit's model card gives for sg13_lv at every corner, and reaches 3.6 V at ff_cold in deep compression. It is the main reliability risk of the design, and it is reported, not limited, as the specification asks.
+Each drawn core also passes its own configuration (signoff/driver_core.toml and signoff/power_core.toml, SIGNOFF PASS): KLayout DRC, LVS by Magic and netgen, and the isolation of the pair alone on its extraction.
+
+| Differential S12 of the pair alone at 10 GHz, extracted (dB) | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| driver_core | at most -30 | -60.9 | -37.6 | -38.7 | -37.9 |
+| power_core | at most -30 | -58.1 | -34.8 | -35.9 | -34.8 |
+
+The S21 peak lies near 9.6 GHz on the extracted cores, because their gate capacitance pulls the interstage down from the 11 GHz it was tuned to on the schematic. The input match has moved with it, to a minimum near 9.5 GHz. The power pair's peak drain-source voltage is still above the 1.5 V that the kit's model card gives for sg13_lv at every corner, though the 2f0 traps brought it down from 3.6 V to 2.8 V at ff_cold. It is the main reliability risk of the amplifier, and it is reported, not limited, as the specification asks.
 
 ![S-parameters at the four corners](doc/img/sparam.png)
 
@@ -52,31 +64,51 @@ The plots are drawn by doc/plots.py (`make plots RUN="..."`) from the same run.
 
 signoff/pending lists everything that is not met or not built, and CI prints it. In this release:
 
-- With the specification's 0 dBm tester tone, the amplifier is saturated (12.0 to 15.4 dBm out). The detector's output reaches the top of the comparator's input range (0.35 V on the half scale) at about 13.8 dBm, so at tt and ff_cold no threshold can sit above the output, and the self-test window cannot bracket it there. A second detector at a third of the scale fitted the range but missed the reading error by 2.3 dB at ss_hot, through its zero level's supply drift (doc/notes/detector_output_scale.md).
-- The driver's own compression at OP1dB is 0.63 dB at ss_cold and 0.69 dB at ff_cold, against 0.5 dB.
-- The detector device is 1 um long and the kit's xschem symbol gives the quasi-static model. A scratch comparison with the non-quasi-static model showed 4 to 14 % more rectification, rising with temperature, or about 0.4 dB of extra slope over temperature after the trim. This was not run in the detector bench (doc/notes/detector_quasi_static_model.md).
-- The input match misses the S11 stretch row at the slow and fast corners, where the MIM corner moves the resonance.
-- Layout of both cores, the real-number model and the self-test sequencer come in the next releases.
+- Cn is centred on Magic's extraction, where every finger of a pair is a device of its own. The kit's multi-finger model card, which the schematic uses, gives about 0.4 fF less gate-drain capacitance a finger, so on the schematic the same Cn over-neutralizes both pairs by about 30 % and the amplifier is unstable (K = -1.33 near 13.9 GHz at tt, `signoff sim ... sparam --schematic`). Only one of the two views can be right, and which one silicon follows must be settled, for example on a test structure, before tape-out. doc/notes/core_isolation_extracted.md gives the figures.
+- The driver's own compression at OP1dB is 0.57 dB at ss_hot on the extracted cores, against 0.5 dB. Six attempts are recorded in doc/notes/driver_compression.md. OP1dB itself holds 11.9 dBm there.
+- The input match misses the S11 stretch row at every corner, and worse on the extracted cores (-3.6 to -7.5 dB), because balun_in was tuned on the schematic.
+- OP1dB at ff_cold is 13.8 dBm, close to the 14 dBm up to which the detector is judged (row r3_op1db_in_detector_range).
+- The comparator is specified at 2.5 mV of overdrive, and at 2.0 mV it makes wrong decisions at several corners (doc/notes/comparator_wire_load.md). The headroom row for vth_hi covers it with 20 mV.
+- The crossings of `make crossings` were run for every block (doc/notes/crossings.md) and all rows hold there except the 1.32 V runs of cm_stability, which were not completed.
+- The detector device is 1 um long and is simulated with the quasi-static model. A scratch comparison with the non-quasi-static model showed 4 to 14 % more rectification, rising with temperature (doc/notes/detector_quasi_static_model.md).
+- CI took 65 minutes (3886 s) on 8 cores against the 30-minute aim, because the extracted cores hold every finger as a device of its own and each whole-circuit transient takes about 15 minutes. On a machine with two cores it would take about four times as long, beyond CI's two hours, so the next release must shorten it (for example fewer power levels, or the whole-circuit decks split).
+- The real-number model, the self-test sequencer with its flow, and the last two planted faults come in the next release.
 
 ## Design
 
 ### Signal path
 
-Both stages are differential NMOS pairs at 0.13 um. The driver (class A, 96 um a side) runs at about 8.8 mA and the power pair (class AB, 160 um a side) at about 7.1 mA quiescent. Each pair carries two cross-coupled cap_cmim neutralization capacitors, from the drain of one side to the gate of the other, which cancel the differential part of Cgd. They were sized, as in "A Two-Stage X-Band 20.7-dBm Power Amplifier in 40-nm CMOS Technology" (Section 2.2), at the minimum of the pair's simulated S12: 36 fF for the driver and 59 fF for the power pair. The `neutralization` bench repeats that sweep every run and prints the optimum beside the schematic's value.
+Both stages are differential NMOS pairs at 0.13 um. The driver (class A, 96 um a side) runs at about 8.8 mA and the power pair (class AB, 160 um a side) at about 7.1 mA quiescent. Each pair carries two cross-coupled cap_cmim neutralization capacitors, from the drain of one side to the gate of the other, which cancel the differential part of Cgd. As in "A Two-Stage X-Band 20.7-dBm Power Amplifier in 40-nm CMOS Technology" (Section 2.2), they sit at the minimum of the pair's simulated S12. On the schematic that minimum is at 36 fF for the driver and 59 fF for the power pair. On the drawn cores, which is what the specification's rows are judged on, it is at 46 fF and 76 fF, and that is what both cores now carry (see Layout). The `neutralization` bench prints both optima every run, and its rows hold Cn within 5 % of the extracted one.
 
-The baluns and the interstage transformer are lumped models of coupled windings (ngspice K elements) with no node shared between primary and secondary, so the drain supply tap never touches the gate bias tap. A tapped winding is two halves coupled at 0.7, as in an interleaved winding. The primary-to-secondary coupling is 0.75. Each winding has 0.5 ohm per nH of series resistance and a parallel resistance that sets its Q to 10 at 10 GHz, and the `winding_q` bench reads those element values back. transformer_inter has no tuning capacitor. The power pair's gate capacitance, which grows with drive, pulls the interstage resonance from about 11 GHz toward 10 GHz and so cancels most of the driver's soft compression (see doc/notes/power_stage_common_mode_compression.md).
+The baluns and the interstage transformer are lumped models of coupled windings (ngspice K elements) with no node shared between primary and secondary, so the drain supply tap never touches the gate bias tap. A tapped winding is two halves coupled at 0.7, as in an interleaved winding. The primary-to-secondary coupling is 0.75. Each winding has 0.5 ohm per nH of series resistance and a parallel resistance that sets its Q to 10 at 10 GHz, and the `winding_q` bench reads those element values back. transformer_inter has no tuning capacitor. The power pair's gate capacitance, which grows with drive, pulls the interstage resonance from about 11 GHz toward 10 GHz and so cancels most of the driver's soft compression (doc/notes/power_stage_common_mode_compression.md).
+
+Two things were added to the windings in this release. Each power gate has 790 ohm of rppd to its tap in transformer_inter. The worst-case MIM over-neutralizes the pairs at the slow corners, and at 1.32 V the first release was only conditionally stable there (K = 0.50). On the schematic the loss held K near 2.5 there for 0.7 dB of gain, and on the extracted cores with Cn centred on them K is 7.0 and 8.0 at 1.32 V (doc/notes/interstage_gate_damping.md). Each drain tap is also a node of its own now, reached from the supply bus through its feed line, with a damped cap_cmim trap that brings the winding's common-mode inductance to series resonance at 20 GHz. The drains' even harmonics then return to vss next to the pair instead of through the rail. That cut the 20 GHz ripple on vdd at OP1dB from 84 mV to 13 to 14 mV on the extracted cores, took the common mode off the driver's drains (which had been the real cause of its compression) and lowered the power pair's peak drain-source voltage (doc/notes/drain_tap_trap.md, doc/notes/driver_compression.md).
 
 ### Bias
 
 Each core takes the 50 uA bench reference into a long-channel diode, scales it up ten times into a PMOS mirror, and copies it into a bias diode that is a fixed fraction of the pair (1/8 for the driver, 1/5.7 for the power pair). The ratio was set from a DC sweep with the pair's drains at vdd, because the pair sits at a higher drain voltage than its diode. The bias reaches the secondary's center tap through about 540 ohm of rppd, and the tap is decoupled by 1.5 pF behind 10 ohm. With the enable low the PMOS mirror is switched off, the bias diode is pulled to vss and the reference still flows through its own diode.
 
+### Layout
+
+driver_core and power_core are drawn by one KLayout script, layout/cores.py, on the kit's PCells (`make gds`). Each pair is one row of two-finger devices in ABBA groups, mirrored about the core's axis, with a dummy at each end. Gates are reached from below and drains from above, the two gate tracks cross once on the axis on Metal2 and Metal3, and the two Cn stand mirror-symmetric at the ends of the row. The sources go up into a stacked Metal3 to Metal5 plate and down to the vss bus through eight straps, so no source current flows through the guard ring. From the drawn geometry the power pair's source return is 0.088 ohm and each drain side 0.157 ohm, against 0.2 ohm (doc/notes/core_path_resistance.md). The bias mirror sits beside the pair with the same finger width, and the enable switches and long-channel devices further out. doc/notes/core_layout.md describes it in full.
+
+![driver_core layout](doc/img/driver_core_layout.png)
+
+![power_core layout](doc/img/power_core_layout.png)
+
+Magic extracts every finger as a device of its own, and the kit's model card gives each such device the outer fringe capacitance that it gives a whole multi-finger device once. On the drawn pairs that is about 0.4 fF more gate-drain capacitance a finger, 19 fF a side in the driver and 32 fF in the power pair. We sign off on that extraction, as the specification asks, so Cn is centred on it. The catch is that the kit's multi-finger card, which the schematic uses, then sees both pairs over-neutralized by about a quarter. The two views cannot both be right, and which one silicon follows has to be settled before tape-out (doc/notes/core_isolation_extracted.md, and Open items).
+
 ### Detector
 
-The detector samples rf_out through a capacitive tap of 45 fF in series (about 1:9), so its device stays in square law up to 14 dBm. A plain square law on a resistor would follow the kit's mobility and drift by about 1.9 dB from 27 to 85 C, so the detector is a balancing loop instead. The tapped device and an identical replica drive a three-stage amplifier, whose output is fed back through a resistor divider into the detector's source until the two average currents are equal. The output then depends on the RF swing and the device's overdrive, and the overdrive is held nearly constant over temperature by a gate bias taken from a two-diode stack mixed with a flat reference. A beta-multiplier with a start-up circuit feeds both. The replica's source network sets a positive zero level of about 0.13 V, and det_trim moves the overdrive for the one-point trim. An RC filter removes the 10 and 20 GHz ripple, a 2:1 rppd divider feeds the comparator (det_half), and the test pin det_out hangs off the inner node through 100 kohm, so the tester's 20 pF never slows the node that the comparator reads. The detector draws about 0.45 mA. The notes doc/notes/detector_*.md follow the failures met on the way.
+The detector samples rf_out through a capacitive tap of 45 fF in series (about 1:9), so its device stays in square law up to 14 dBm. A plain square law on a resistor would follow the kit's mobility and drift by about 1.9 dB from 27 to 85 C, so the detector is a balancing loop instead. The tapped device and an identical replica drive a three-stage amplifier, whose output is fed back through a resistor divider into the detector's source until the two average currents are equal. The output then depends on the RF swing and the device's overdrive, and the overdrive is held nearly constant over temperature by a gate bias taken from a two-diode stack mixed with a flat reference. A beta-multiplier with a start-up circuit feeds both. The replica's source network sets a positive zero level of about 0.13 V, and det_trim moves the overdrive for the one-point trim. An RC filter removes the 10 and 20 GHz ripple, a 4:1 rppd divider feeds the comparator (det_half), and the test pin det_out hangs off the inner node through 100 kohm, so the tester's 20 pF never slows the node that the comparator reads. The 4:1 scale keeps the detector's ceiling (65 to 80 mV below vdd) inside the comparator's 0.35 V range at 1.32 V. The detector draws about 0.45 mA. The notes doc/notes/detector_*.md follow the failures met on the way.
+
+### Self-test window
+
+A tester trims each part at 0 dBm, 27 C and 1.2 V, reads det_zero, and then sets the two thresholds from that part's own trim. vth_lo stands for 8 dBm. vth_hi stands for 15.3 dBm + 20 log10(vdd / 1.2 V), which lies above the saturated output at that supply and below the detector's ceiling, so a part whose detector has railed reads above vth_hi and fails. The `top` bench does exactly this at each corner's own process before it runs the whole circuit, and it also runs the circuit with the detector forced to its ceiling to measure the headroom. doc/notes/detector_selftest_window.md gives the numbers.
 
 ### Threshold select and comparator
 
-Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator is a static PMOS preamplifier (gain about 3.5 at ss_cold) ahead of a PMOS-input StrongARM latch, whose outputs set an SR latch directly. The preamplifier keeps the StrongARM's input level where it integrates fastest and shields the thresholds from kickback. The latch NMOS are 0.3 um long, because the kit's NMOS conducts several times more at that length near threshold than at 0.13 um. cmp_out is high when det_half is above the selected threshold. doc/notes/comparator_decision_time.md records how the decision time was brought under 0.5 ns at ss_cold.
+Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator is a static PMOS preamplifier (gain about 4 at ss_cold) ahead of a PMOS-input StrongARM latch, whose outputs set an SR latch directly. The preamplifier keeps the StrongARM's input level where it integrates fastest and shields the thresholds from kickback. The latch NMOS are 0.3 um long, because the kit's NMOS conducts several times more at that length near threshold than at 0.13 um. cmp_out is high when det_half is above the selected threshold. A kit sg13g2_buf_16 at the clk pin drives the clock route to the comparator, and a 10 um square cap_cmim holds the preamplifier's bias node when a threshold steps. The nets between the self-test blocks and to their pads carry estimated wire loads (design/selftest_wire_load.spice, Metal2 at 0.15 fF/um). doc/notes/comparator_decision_time.md and doc/notes/comparator_wire_load.md record how the decision time was held under 0.5 ns at ss_cold with those loads.
 
 ## Ports
 
@@ -89,10 +121,10 @@ Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator i
 | en_drv, en_pwr | in | logic | stage enables, high is on |
 | det_trim | in | 0 to vdd | static detector gain trim |
 | det_out | out | about 0.13 to 1.1 V | detector DC output for the tester, through 100 kohm |
-| vth_lo, vth_hi | in | 0.02 to 0.35 V | thresholds on the comparator's half scale |
+| vth_lo, vth_hi | in | 0.02 to 0.35 V | thresholds on the comparator's scale, a quarter of the detector's inner node |
 | th_sel | in | logic | low selects vth_lo |
 | clk | in | 500 MHz | comparator clock |
-| cmp_out | out | logic | high when det_out / 2 is above the selected threshold, valid from 0.5 ns after a rising clk edge to the next |
+| cmp_out | out | logic | high when det_out / 4 is above the selected threshold, valid from 0.5 ns after a rising clk edge to the next |
 
 A reading of output power is P0 + 10 log10((det_out - det_zero) / V0), where det_zero is det_out read once with both stages disabled at the trim (27 C, 1.2 V), and V0 is the step that the trim sets at P0 = 0 dBm.
 
@@ -100,15 +132,16 @@ A reading of output power is P0 + 10 log10((det_out - det_zero) / V0), where det
 
 The project needs these tools on the machine:
 
-- `signoff`, the sign-off command, which runs every bench at the corners in signoff/hyaxbandpa.limits.toml and holds each figure to its limit. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending, its verdict is SIGNOFF OPEN.
-- ngspice 45 with the kit's OSDI models, xschem 3.4, and the IHP SG13G2 kit under $PDK_ROOT.
+- `signoff`, the sign-off command. For each configuration in signoff/ it runs every bench at the locked corners and holds each figure to its limit, and for the drawn cores it also runs the kit's KLayout DRC, LVS by Magic and netgen, and Magic's extraction. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending, its verdict is SIGNOFF OPEN.
+- ngspice 45 with the kit's OSDI models, xschem 3.4, KLayout 0.30, Magic and netgen, and the IHP SG13G2 kit under $PDK_ROOT.
 - Python 3 with NumPy and pytest, for the measurement scripts in meas/ and their tests, and matplotlib for `make plots`.
 
 Two commands do all the work:
 
 ```
 make main     # the whole circuit at typical: 0 dBm tone, enables, clock and comparator; prints its figures
-make check    # netlists, the measurement tests, signoff run on every configuration, then signoff/pending
+make check    # netlists, layouts, the measurement tests, signoff run on every configuration, then signoff/pending
+make crossings  # each block's shortest bench at the crossings of process, supply, temperature and passives (not in CI)
 ```
 
 `make check` is what CI runs (.ci/run installs the Python packages first and prints the wall time). To run one bench at one corner while designing, use `signoff sim signoff/hyaxbandpa.toml BENCH --corner tt`.
@@ -118,8 +151,10 @@ make check    # netlists, the measurement tests, signoff run on every configurat
 | Folder | Contents |
 |---|---|
 | design/ | xschem leaf cells (driver_core, power_core, detector, threshold_select, comparator) and the SPICE levels above them (lumped passives, wire loads, decoupling, the top cell hyaxbandpa) |
+| layout/ | the KLayout script that draws driver_core and power_core |
 | benches/ | ngspice decks, one for each bench, and the shared bench sources in fixture.spice |
 | meas/ | measurement scripts that turn the decks' waveforms into figures (tone power, OP1dB, PAE, K and mu, detector reading, settling) |
 | tests/ | tests of the measurement scripts, their input cases, and the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the notes on design failures |
+| signoff/ | the sign-off configurations (the whole circuit and each drawn core), the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, kept out of signoff/ so that CI does not run it |
+| doc/ | the design review table, the notes on design failures, and the scripts that draw the plots and layout pictures |

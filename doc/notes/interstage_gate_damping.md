@@ -28,3 +28,5 @@ Loss at the driver's input barely helps, which places the loop in the power stag
 ## Fix
 
 Each side of transformer_inter's secondary has 790 ohm of rppd (1 um wide, 2.8 um long) to the gate tap. It sits in the lumped interstage, so the drawn power core keeps its devices. With the drain tap traps of doc/notes/drain_tap_trap.md in place as well, K is 2.53 at both slow corners at 1.32 V and 2.43 at ss, 1.32 V and 27 C, and S21 at ss_hot is 13.65 dB, against 12 (schematic).
+
+Once the cores were drawn, Cn moved to the optimum of their extraction (doc/notes/core_isolation_extracted.md). With the damping kept, the run of `.ci/run` on commit 20298dd (cores extracted) gives K = 7.96 at ss_hot and 7.03 at ss_cold at 1.32 V, and S21 at ss_hot is 16.73 dB.
