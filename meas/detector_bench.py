@@ -407,13 +407,19 @@ def main():
         "monotonic_ok": 1 if monotonic else 0,
     }
     print(f"detector bench, process {process}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
+
+
+def run_command(main, name):
+    """Print the figures that main() returns as 'name = value' lines; any failure exits non-zero."""
+    try:
+        figures = main()
+    except (BenchError, rfmeas.MeasurementError, OSError, KeyError, ValueError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, rfmeas.MeasurementError, OSError, KeyError) as error:
-        print(f"detector bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "detector bench")

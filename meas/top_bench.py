@@ -144,13 +144,8 @@ def main():
         "vth_hi_headroom_mv": 1e3 * (rail["ceiling_half_v"] - vth_hi),
     }
     print(f"top bench, process {process}, {vdd} V")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, rfmeas.MeasurementError, OSError, KeyError, ValueError) as error:
-        print(f"top bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    detector_bench.run_command(main, "top bench")

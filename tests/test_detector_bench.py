@@ -314,3 +314,19 @@ def test_mismatch_post_fails_on_garbled_missing_and_short_records(tmp_path):
     write_record(short, 0.3, 0.1, stop=20e-9)
     with pytest.raises(rfmeas.MeasurementError):
         mismatch.level(str(short))
+
+
+# command benches
+
+def test_run_command_prints_every_figure(capsys):
+    bench.run_command(lambda: {"error_db_max": 0.6512345, "monotonic_ok": 1}, "detector bench")
+    assert capsys.readouterr().out.splitlines() == ["error_db_max = 0.651235", "monotonic_ok = 1"]
+
+
+def test_run_command_fails_on_a_bench_error(capsys):
+    def broken():
+        raise BenchError("trim range misses V0")
+    with pytest.raises(SystemExit) as stop:
+        bench.run_command(broken, "detector bench")
+    assert stop.value.code == 1
+    assert "detector bench failed: trim range misses V0" in capsys.readouterr().err
