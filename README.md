@@ -20,7 +20,7 @@ rf_in --> [1:2, Q 10] --> [class A pair, Cn] --> [2:2, Q 10] ------> [class AB p
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make check`, which is `signoff run` on every configuration) on commit 20298dd in a fresh clone. In that run driver_core and power_core are simulated as Magic extracts their layouts (capacitance only), and the detector, threshold_select, comparator and the kit's standard cells as schematics. The commits after 20298dd rename two elements of the winding models and touch documents and a test case only. Empty cells are corners at which the specification does not set the row.
+Every figure below comes from one run of `.ci/run` (`make check`, which is `signoff run` on every configuration) on commit 20298dd in a fresh clone. In that run driver_core and power_core are simulated as Magic extracts their layouts (capacitance only), and the detector, threshold_select, comparator and the kit's standard cells as schematics. The commits after 20298dd rename two elements of the winding models, give the detector and top benches one shared printer, and touch documents and tests; a fresh clone of 1150a0f gave the same figures for sparam at the four corners, quiescent at tt, the detector bench at tt and both drawn cores' configurations. Empty cells are corners at which the specification does not set the row.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
