@@ -43,7 +43,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# whole circuit at typical: 0 dBm tone, enables, clock and comparator
+# whole circuit at typical with the sequencer: 0 dBm tone and one self-test in the tester's window
 main: netlist gds
 	signoff sim $(CONFIG) top --corner tt
 
@@ -79,3 +79,37 @@ crossings: netlist gds
 
 clean:
 	rm -rf build
+
+# the sequencer through the stock OpenROAD flow, with its violations and slack at both corners
+.PHONY: flow
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out build/signoff/flow_tt
+
+# records too long for CI: dense AM/AM, AM/PM and detector curves from the model, on tables that
+# this target's own runs of the model bench make at tt, over supply and over temperature;
+# MODEL_RUNS=nominal keeps it to the typical corner. Every run's printout is kept in build/model_records.
+# A row missed off the nominal supply is printed; a run without figures fails the target.
+MODEL_RECORDS := build/model_records
+MODEL_RUNS ?= nominal supply temperature
+MODEL_AT_nominal :=
+MODEL_AT_supply := --at vdd=1.08,1.32
+MODEL_AT_temperature := --at temp=-20,85
+
+.PHONY: model-records
+model-records: netlist gds
+	@mkdir -p $(MODEL_RECORDS)
+	@status=0; \
+	for run in $(MODEL_RUNS); do \
+	  rm -rf $(MODEL_RECORDS)/runs/$$run; \
+	  case $$run in nominal) at="$(MODEL_AT_nominal)";; supply) at="$(MODEL_AT_supply)";; \
+	    temperature) at="$(MODEL_AT_temperature)";; *) echo "unknown model run $$run"; exit 1;; esac; \
+	  echo "signoff sim $(CONFIG) model --corner tt --samples 0 $$at -j 2 --out $(MODEL_RECORDS)/runs/$$run"; \
+	  signoff sim $(CONFIG) model --corner tt --samples 0 $$at -j 2 --out $(MODEL_RECORDS)/runs/$$run \
+	    > $(MODEL_RECORDS)/$$run.log 2>&1 || echo "model bench $$run: a row missed or a run failed, see $(MODEL_RECORDS)/$$run.log"; \
+	  grep -h "^model \|^row " $(MODEL_RECORDS)/$$run.log; \
+	  if grep -q "not measured\|gave no value" $(MODEL_RECORDS)/$$run.log; then echo "model bench $$run: a run gave no figure"; status=1; fi; \
+	done; \
+	tables=$$(for run in $(MODEL_RUNS); do ls $(MODEL_RECORDS)/runs/$$run/spec/model/*/model_tables.txt 2>/dev/null; done); \
+	test -n "$$tables" || { echo "no model tables were made"; exit 1; }; \
+	python3 meas/model_records.py $(MODEL_RECORDS)/curves $$tables || status=1; \
+	exit $$status

@@ -37,6 +37,11 @@ let settle_ns = (vecmax(outside) - 5e-9) * 1e9
 echo "settle_ns = $&settle_ns"
 echo "half_final_v = $&half_final"
 
+* the step itself, from the zero level before the tone starts
+meas tran half_zero avg v(half) from=3n to=5n
+let half_step_mv = (half_final - half_zero) * 1e3
+echo "half_step_mv = $&half_step_mv"
+
 * det_out falls back through 100 kohm and 20 pF to the zero level
 set step_top = $&inner_final
 alterparam vpre = $&inner_final

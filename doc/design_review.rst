@@ -75,7 +75,9 @@ of ``signoff/hyaxbandpa.toml``.
      - ``detector`` prints the error at -20, 27 and 85 C, the loop's phase
        margin and the start-up error; rows ``dr5_error_cold``,
        ``dr5_error_hot``, ``dr5_loop_phase_margin``, ``dr5_bias_startup``,
-       ``detector_error``.
+       ``detector_error``. ``detector_step`` prints the step of det_half for
+       an 8 dBm tone (row ``detector_step_response``), which the planted
+       fault ``detector_feedback_open`` (the loop opened) fails.
    * - DR6
      - Small detector and replica devices give an offset of about half the
        -5 dBm signal per sigma, so a -1 sigma part reads -7.2 dBm after the
@@ -139,8 +141,9 @@ of ``signoff/hyaxbandpa.toml``.
        at 8 dBm and vth_hi at the top of the comparator's input range.
      - ``top`` prints ``cmp_lo_ok`` and ``cmp_hi_ok``; rows ``r1_cmp_low``,
        ``r1_cmp_high`` at every corner, met everywhere since the 4:1 divider
-       and the thresholds of R9 and R12. The sequencer's pass, fail and done
-       bits are not built yet.
+       and the thresholds of R9 and R12. Since the third release the
+       sequencer stores those answers, and its pass, fail and done bits are
+       rows of their own (see R11).
    * - R2
      - With 20 pF of tester load straight on det_out, the detector's output
        resistance gives 110 ns of settling, so the first comparison reads up to
@@ -174,16 +177,18 @@ of ``signoff/hyaxbandpa.toml``.
      - major
      - In test mode both enables are low before start and high after done,
        until reset, test_mode falling or a new start, which first lowers both.
-     - Not built yet (the sequencer comes in the third release); the rule
-       and its logic-bench case stand in ``signoff/pending``.
+     - ``logic`` (row ``logic_bench``) checks the enables before start, the
+       hold after done, a second start mid-sequence and after done, and
+       test_mode falling mid-sequence; the planted fault
+       ``sequencer_dwell_seven`` is caught there.
    * - R6
      - Registered enables would need the bench clock in normal transmit, which
        the product does not have.
      - major
      - With test_mode low, both enables follow tx_on combinationally whatever
        clk and the state machine do.
-     - Not built yet; the rule and a logic-bench case with clk stopped stand
-       in ``signoff/pending``.
+     - ``logic`` (row ``logic_bench``) toggles tx_on with clk stopped and
+       checks both enables in the same time step.
    * - R7
      - At ss with worst-case passives and 1.32 V the amplifier is only
        conditionally stable (K = 0.50, mu = 0.96 near 12.8 GHz at -20 C,
@@ -220,9 +225,9 @@ of ``signoff/hyaxbandpa.toml``.
      - A 4:1 divider, and vth_hi set for each process and test supply from
        the part's own trim, above its saturated level and below the
        detector's ceiling at that supply (doc/notes/detector_selftest_window.md).
-     - ``top`` measures the ceiling with the detector forced to it; rows
-       ``r9_vth_hi_headroom`` and ``r9_railed_detector``; the fault
-       ``detector_feedback_open``.
+     - ``top`` measures the ceiling with the detector forced to it and runs
+       the sequencer on that part; rows ``r9_vth_hi_headroom``,
+       ``r9_railed_detector`` and ``r9_railed_part_fails``.
    * - R10
      - Extraction is capacitance only, so a source return through a narrow
        ring would go unseen. About 1.5 ohm to one vss port lifts the power
@@ -240,8 +245,11 @@ of ``signoff/hyaxbandpa.toml``.
      - minor (major for CI)
      - The window cases run as separate short decks, and the synchronizer is
        read two edges after each dwell.
-     - Not built yet (the sequencer comes in the third release); listed in
-       ``signoff/pending``.
+     - ``top``, ``selftest_below`` and ``selftest_above`` each run one
+       self-test of 38 cycles through the sequencer in d_cosim (77.5 ns a
+       deck), with the window around, above and below the same output; rows
+       ``r11_*``. ``logic`` checks which clock edge's decision is stored,
+       with a comparator that answers differently on the edges around it.
    * - R12
      - The top bench used the detector's trim at tt at every corner, so at
        ss_hot and ff_cold the window was off by the detector's untrimmed

@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "meas"))
 import power_post  # noqa: E402
+import rfmeas  # noqa: E402
 import sparam_post  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -41,6 +42,18 @@ def sparameters(spec, out, label):
     finish(fig, (gain, match), f"S-parameters, cores extracted, sparam bench of {label}", out)
 
 
+def stability(spec, out, label):
+    fig, (rollett, edwards) = plt.subplots(1, 2, figsize=(9, 3.4))
+    for corner in CORNERS:
+        path = os.path.join(spec, "sparam", corner, "sparam.txt")
+        freq, s = sparam_post.sparams(path)
+        rollett.semilogy(freq / 1e9, rfmeas.rollett_k(*s), label=corner)
+        edwards.plot(freq / 1e9, rfmeas.mu_edwards_sinsky(*s), label=corner)
+    rollett.set(xlabel="frequency (GHz)", ylabel="Rollett K")
+    edwards.set(xlabel="frequency (GHz)", ylabel="mu", ylim=(0.95, 1.1))
+    finish(fig, (rollett, edwards), f"Stability from 1 to 30 GHz, cores extracted, sparam bench of {label}", out)
+
+
 def power_sweep(spec, out, label):
     fig, (pout, pae) = plt.subplots(1, 2, figsize=(9, 3.4))
     for corner in CORNERS:
@@ -52,6 +65,37 @@ def power_sweep(spec, out, label):
     finish(fig, (pout, pae), f"10 GHz power sweep, cores extracted, power bench of {label}", out)
 
 
+def am_pm(spec, out, label):
+    fig, (gain, phase) = plt.subplots(1, 2, figsize=(9, 3.4))
+    for corner in CORNERS:
+        sweep = power_post.sweep(os.path.join(spec, "power", corner))
+        gain.plot(sweep["pin"], sweep["pout"] - sweep["pin"], marker=".", label=corner)
+        phase.plot(sweep["pin"], sweep["phase_deg"] - sweep["phase_deg"][0], marker=".", label=corner)
+    gain.set(xlabel="available input power (dBm)", ylabel="gain (dB)")
+    phase.set(xlabel="available input power (dBm)", ylabel="phase change from -30 dBm (deg)")
+    finish(fig, (gain, phase), f"AM/AM and AM/PM at 10 GHz, cores extracted, power bench of {label}", out)
+
+
+def detector_error(spec, out, label):
+    fig, axes = plt.subplots(1, 3, figsize=(11, 3.4), sharey=True)
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        table = np.genfromtxt(os.path.join(spec, "detector", corner, "errors.csv"), delimiter=",", names=True)
+        for axis, temp in zip(axes, (-20, 27, 85)):
+            for vdd, style in ((1.08, ":"), (1.2, "-"), (1.32, "--")):
+                keep = (table["temp_c"] == temp) & (table["vdd_v"] == vdd)
+                axis.plot(table["power_dbm"][keep], table["error_db"][keep], style, marker=".",
+                          label=f"{corner} {vdd} V")
+            axis.set(title=f"{temp} C", xlabel="output power (dBm)")
+    axes[0].set(ylabel="reading error (dB)")
+    for axis in axes:
+        axis.axhline(2, color="k", linewidth=0.8)
+        axis.axhline(-2, color="k", linewidth=0.8)
+    finish(fig, axes, f"Detector reading error after the 27 C trim, detector bench of {label}", out)
+    for axis in axes[1:]:
+        axis.get_legend().remove()
+    fig.savefig(out, dpi=90)
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plots.py RUN_FOLDER LABEL  (RUN_FOLDER is build/signoff/hyaxbandpa)")
@@ -60,7 +104,10 @@ def main():
     images = os.path.join(HERE, "img")
     os.makedirs(images, exist_ok=True)
     sparameters(spec, os.path.join(images, "sparam.png"), label)
+    stability(spec, os.path.join(images, "stability.png"), label)
     power_sweep(spec, os.path.join(images, "power.png"), label)
+    am_pm(spec, os.path.join(images, "am_pm.png"), label)
+    detector_error(spec, os.path.join(images, "detector_error.png"), label)
 
 
 if __name__ == "__main__":

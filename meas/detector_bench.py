@@ -360,6 +360,7 @@ def main():
     results = sim.transients("sweep", runs)
 
     errors, by_temp, nominal, curves = [], {temp: [] for temp in TEMPERATURES}, [], {}
+    table = ["temp_c,vdd_v,power_dbm,error_db"]
     for (temp, vdd, _, power), (true, level, _, half) in zip(runs, results):
         curves.setdefault((temp, vdd), []).append((true, level, half))
         if power > TOP_DBM + 0.5:
@@ -368,8 +369,12 @@ def main():
         error = reading_error_db(step, V0, p0, true)
         errors.append(error)
         by_temp[temp].append(error)
+        table.append(f"{temp:g},{vdd:g},{true:.4f},{error:.4f}")
         if temp == TRIM_TEMP and vdd == TRIM_VDD:
             nominal.append((true, step))
+    # every reading's error, for the datasheet's plot
+    with open(os.path.join(folder, "errors.csv"), "w") as handle:
+        handle.write("\n".join(table) + "\n")
     top = max(true for true, _ in nominal)
     if top < TOP_DBM:
         raise BenchError(f"the sweep stops at {top:.2f} dBm, short of {TOP_DBM} dBm")

@@ -44,6 +44,8 @@ def level_figures(w):
     return {
         "pin": pin,
         "pout": pout,
+        # output phase against the source EMF, for AM/PM
+        "phase_deg": float(np.degrees(np.angle(phasor("rf_out") / phasor("src")))),
         "pdc_mw": pdc_mw,
         "pae": pae_pct(pout, pin, pdc_mw),
         "pinter_dbm": 10 * np.log10(pinter_w / 1e-3) if pinter_w > 0 else -np.inf,

@@ -63,6 +63,14 @@ def test_one_level():
     assert level["vdd_2f0_mv"] == pytest.approx(0.0, abs=0.01)
 
 
+@pytest.mark.parametrize("lag", [0.4, -1.1])
+def test_output_phase_follows_the_source(lag):
+    w = level_record(1.0, 2.0, 0.02)
+    t = w["t"]
+    w["rf_out"] = 2.0 * np.cos(2 * np.pi * F0 * t - lag)
+    assert power_post.level_figures(w)["phase_deg"] == pytest.approx(-math.degrees(lag), abs=0.05)
+
+
 def test_second_harmonic():
     level = power_post.level_figures(add_second_harmonic(level_record(0.2, 1.0, 20e-3), 0.02, 0.03, 0.15))
     assert level["vdd_2f0_mv"] == pytest.approx(20.0, rel=3e-3)

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import pytest
@@ -7,6 +8,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "meas"))
 import detector_bench  # noqa: E402
 import top_bench  # noqa: E402
+import top_post  # noqa: E402
 from detector_bench import BenchError, Trim  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -46,6 +48,29 @@ def test_thresholds_stay_inside_the_pin_range():
     low, high = top_bench.thresholds(trim(zero=-0.2), "tt", 1.2)
     assert low == 0.02
     assert high == pytest.approx((-0.2 + detector_bench.V0 * 10 ** (top_bench.HIGH_DBM_1V2["tt"] / 10)) / 4)
+
+
+def test_moved_windows_lie_above_and_below_the_tester_window():
+    low, high = top_bench.window_dbm("inside", "tt", 1.2)
+    below = top_bench.window_dbm("below", "tt", 1.2)
+    above = top_bench.window_dbm("above", "tt", 1.2)
+    assert (low, high) == (top_bench.LOW_DBM, top_bench.HIGH_DBM_1V2["tt"])
+    assert below == (high, high + top_bench.BELOW_SPAN_DB)
+    assert above == (top_bench.ABOVE_LOW_DBM, low)
+    assert top_bench.window_dbm("below", "tt", 1.08)[0] == pytest.approx(top_bench.high_dbm("tt", 1.08))
+
+
+def test_moved_window_thresholds_keep_their_order():
+    for window in top_bench.WINDOWS:
+        low, high = top_bench.thresholds(trim(), "ss", 1.08, window)
+        assert low < high
+    assert top_bench.thresholds(trim(), "tt", 1.2, "below")[0] == top_bench.thresholds(trim(), "tt", 1.2)[1]
+    assert top_bench.thresholds(trim(), "tt", 1.2, "above")[1] == top_bench.thresholds(trim(), "tt", 1.2)[0]
+
+
+def test_an_unknown_window_fails():
+    with pytest.raises(BenchError):
+        top_bench.window_dbm("middle", "tt", 1.2)
 
 
 def test_window_top_follows_the_test_supply():
@@ -112,14 +137,23 @@ def test_deck_with_a_missing_or_doubled_parameter_fails():
         top_bench.whole_circuit_deck(TEMPLATE.replace("tran 1p", "op\n*tran 1p"), [], {})
 
 
-def test_the_top_deck_takes_every_tester_setting():
+def test_the_self_test_deck_takes_every_tester_setting():
     template = open(os.path.join(ROOT, top_bench.DECK)).read()
     deck = top_bench.whole_circuit_deck(template, ["h"], {"trim_v": 0.5, "vth_lo_v": 0.07, "vth_hi_v": 0.24,
-                                                          "sel_at": 1e-10, "pin_dbm": top_bench.RAILED_PIN_DBM},
-                                        top_bench.RAILED_STOP, top_bench.RAILED_STEP)
+                                                          "pin_dbm": top_bench.RAILED_PIN_DBM},
+                                        max_step=top_bench.RAILED_STEP)
     step = top_bench.RAILED_STEP
-    assert f"tran {step} {top_bench.RAILED_STOP} 0 {step}" in deck
+    assert re.search(rf"^tran {step} \S+ 0 {step}$", deck, re.M)
     assert f".param pin_dbm = {top_bench.RAILED_PIN_DBM:.6g}" in deck
+    assert f'sim_args=["{top_bench.SEQUENCER_IMAGE}"]' in deck
+
+
+def test_the_self_test_deck_runs_past_done():
+    # done is set 37 edges after the start edge, and the bits pass two kit inverters after it
+    template = open(os.path.join(ROOT, top_bench.DECK)).read()
+    stop = re.search(r"^tran \S+ (\S+)n ", template, re.M)
+    last_edge = 0.1e-9 + 2e-9 * (top_post.DONE_EDGE + 1)
+    assert float(stop.group(1)) * 1e-9 >= last_edge + top_post.RESULT_DELAY
 
 
 def test_cell_includes_add_the_standard_cells_and_a_railed_copy(tmp_path, monkeypatch):

@@ -2,7 +2,7 @@
 
 hyaxbandpa is the 10 GHz transmit power amplifier of a wearable Doppler radar, designed at transistor level on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rppd) and run from a single 1.2 V rail (1.08 to 1.32 V, -20 to 85 C). A single-ended 50 ohm input is split by an input balun, amplified by two capacitively neutralized differential common-source stages, and recombined by an output balun into a 50 ohm load. A square-law detector on the output gives the production tester a DC level, and a clocked comparator checks that level against one of two tester thresholds, so that output power can be screened without an RF probe.
 
-This is the second release. Both neutralized cores are drawn in KLayout and extracted, and every binding row of the specification is simulated with the extracted cores in place, at the typical, slow and fast corners. The detector, the threshold selector and the comparator stay schematics with estimated wire loads. The real-number model and the self-test sequencer come in the next release.
+This is the third release, which completes the specification. Both neutralized cores are drawn in KLayout and extracted, and every binding row is simulated with the extracted cores in place, at the typical, slow and fast corners. The detector, the threshold selector and the comparator stay schematics with estimated wire loads. A self-test sequencer in SystemVerilog runs the tester's window check. It has its own self-checking testbench and reset test in Icarus, goes through the kit's stock OpenROAD flow, and runs inside the whole-circuit ngspice run at every corner through d_cosim. A real-number SystemVerilog model of the amplifier and its detector, with tables made at each corner from transistor runs, serves chip-level simulation. doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -72,7 +72,6 @@ signoff/pending lists everything that is not met or not built, and CI prints it.
 - The crossings of `make crossings` were run for every block (doc/notes/crossings.md) and all rows hold there except the 1.32 V runs of cm_stability, which were not completed.
 - The detector device is 1 um long and is simulated with the quasi-static model. A scratch comparison with the non-quasi-static model showed 4 to 14 % more rectification, rising with temperature (doc/notes/detector_quasi_static_model.md).
 - CI took 65 minutes (3886 s) on 8 cores against the 30-minute aim, because the extracted cores hold every finger as a device of its own and each whole-circuit transient takes about 15 minutes. On a machine with two cores it would take about four times as long, beyond CI's two hours, so the next release must shorten it (for example fewer power levels, or the whole-circuit decks split).
-- The real-number model, the self-test sequencer with its flow, and the last two planted faults come in the next release.
 
 ## Design
 
@@ -106,6 +105,20 @@ The detector samples rf_out through a capacitive tap of 45 fF in series (about 1
 
 A tester trims each part at 0 dBm, 27 C and 1.2 V, reads det_zero, and then sets the two thresholds from that part's own trim. vth_lo stands for 8 dBm. vth_hi stands for 15.3 dBm + 20 log10(vdd / 1.2 V), which lies above the saturated output at that supply and below the detector's ceiling, so a part whose detector has railed reads above vth_hi and fails. The `top` bench does exactly this at each corner's own process before it runs the whole circuit, and it also runs the circuit with the detector forced to its ceiling to measure the headroom. doc/notes/detector_selftest_window.md gives the numbers.
 
+### Self-test sequencer
+
+rtl/selftest_sequencer.sv runs the tester's window check on the 500 MHz bench clock. With test_mode low, en_drv and en_pwr follow tx_on through a plain multiplexer, so normal transmit needs no clock. In test mode a start edge lowers both enables for one cycle, raises en_drv, then en_pwr eight cycles later, dwells eight cycles on vth_lo, and stores the comparator's decision from the edge that ends the dwell, after two flip-flops. It then does the same with vth_hi and sets pass (the output lies between the thresholds), fail and done, 37 edges after the start edge. The enables stay on after done, so the tester can read det_out, until reset, test_mode falling or a new start. The datasheet gives the cycle table.
+
+Three benches check it:
+
+- `logic` compiles the RTL with the real-number model in Icarus and runs a self-checking testbench (tests/logic) through every rule, including tx_on toggled with the clock stopped, a second start, test_mode falling mid-sequence, and a comparator driven by the testbench that answers differently on the edges around each sample, so that exactly the decision of the dwell's last edge must be stored. A reset test counts outputs left unknown after reset. The planted fault `sequencer_dwell_seven` (one dwell of seven cycles) is caught there.
+- `flow` (flow/flow_bench.py) takes the RTL through the kit's stock OpenROAD flow for ihp-sg13g2 at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, and reads the routed design's violations and setup and hold slack at each corner. rst_n and test_mode reach asynchronous clears, so recovery and removal are timed too, which assumes that the tester moves them in step with clk.
+- `top`, `selftest_below` and `selftest_above` run the whole circuit on transistors with the sequencer in Icarus through d_cosim, one 38-cycle self-test each, under the same 0 dBm tone. The first uses the tester's window, the other two move both thresholds wholly above or below the output. Each prints pass, fail and done, which are rows at every corner. Kit inverters buffer the sequencer's outputs, and the bridges switch at vdd/2 with 50 ps edges.
+
+### Real-number model
+
+model/hyaxbandpa_model.sv models the amplifier as the input tone times a complex gain, interpolated in AM/AM and AM/PM tables for each enable state (both off, driver only, both on). Its detector settles first-order toward det_zero plus the trimmed square-law step of the output power, up to its ceiling, and its comparator reads a quarter of that against the selected threshold on each clock edge. The `model` bench makes the tables at each corner from the whole circuit on transistors, on a 3 dB grid, and runs the model in Icarus at the midpoints of the grid and at the 0 dBm tester tone, which are not table points, and prints the worst gain difference. Longer records (dense curves over supply and temperature) come from `make model-records` and are kept in doc/notes/model_records.md. doc/notes/model.md gives the equations and the table format. The planted fault `power_mirror_ratio` (the power pair's bias diode drawn at half its size) is caught by the model's idle supply power, and its run prints the moved gain table.
+
 ### Threshold select and comparator
 
 Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator is a static PMOS preamplifier (gain about 4 at ss_cold) ahead of a PMOS-input StrongARM latch, whose outputs set an SR latch directly. The preamplifier keeps the StrongARM's input level where it integrates fastest and shields the thresholds from kickback. The latch NMOS are 0.3 um long, because the kit's NMOS conducts several times more at that length near threshold than at 0.13 um. cmp_out is high when det_half is above the selected threshold. A kit sg13g2_buf_16 at the clk pin drives the clock route to the comparator, and a 10 um square cap_cmim holds the preamplifier's bias node when a threshold steps. The nets between the self-test blocks and to their pads carry estimated wire loads (design/selftest_wire_load.spice, Metal2 at 0.15 fF/um). doc/notes/comparator_decision_time.md and doc/notes/comparator_wire_load.md record how the decision time was held under 0.5 ns at ss_cold with those loads.
@@ -118,13 +131,18 @@ Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator i
 | rf_out | out | 50 ohm | RF output, single-ended |
 | vdd, vss | supply | 1.08 to 1.32 V | one rail for every block |
 | iref_drv, iref_pwr | in | 50 uA | reference currents, sourced into the pin |
-| en_drv, en_pwr | in | logic | stage enables, high is on |
+| tx_on | in | logic | both stages on outside test mode |
+| test_mode | in | logic | hands the stage enables and th_sel to the sequencer |
+| rst_n | in | logic | asynchronous reset of the sequencer, low active |
+| start | in | logic | a rising edge, sampled on clk, starts a self-test in test mode |
 | det_trim | in | 0 to vdd | static detector gain trim |
 | det_out | out | about 0.13 to 1.1 V | detector DC output for the tester, through 100 kohm |
 | vth_lo, vth_hi | in | 0.02 to 0.35 V | thresholds on the comparator's scale, a quarter of the detector's inner node |
-| th_sel | in | logic | low selects vth_lo |
-| clk | in | 500 MHz | comparator clock |
+| clk | in | 500 MHz | comparator and sequencer clock |
 | cmp_out | out | logic | high when det_out / 4 is above the selected threshold, valid from 0.5 ns after a rising clk edge to the next |
+| pass, fail, done | out | logic | self-test result, held until the next start or reset |
+
+Inside the IP the sequencer drives the stage enables en_drv and en_pwr and the threshold select th_sel (low selects vth_lo), which are the analog top cell's own ports (design/hyaxbandpa.spice).
 
 A reading of output power is P0 + 10 log10((det_out - det_zero) / V0), where det_zero is det_out read once with both stages disabled at the trim (27 C, 1.2 V), and V0 is the step that the trim sets at P0 = 0 dBm.
 
@@ -133,18 +151,23 @@ A reading of output power is P0 + 10 log10((det_out - det_zero) / V0), where det
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. For each configuration in signoff/ it runs every bench at the locked corners and holds each figure to its limit, and for the drawn cores it also runs the kit's KLayout DRC, LVS by Magic and netgen, and Magic's extraction. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending, its verdict is SIGNOFF OPEN.
-- ngspice 45 with the kit's OSDI models, xschem 3.4, KLayout 0.30, Magic and netgen, and the IHP SG13G2 kit under $PDK_ROOT.
+- ngspice 45 with the kit's OSDI models and XSPICE's d_cosim for Icarus (ivlng), xschem 3.4, KLayout 0.30, Magic and netgen, and the IHP SG13G2 kit under $PDK_ROOT.
+- Icarus Verilog 13 (iverilog, vvp) for the sequencer, the model and their testbenches, and for d_cosim.
+- OpenROAD-flow-scripts at $FLOW_HOME with OpenROAD, Yosys (read_slang built in) and GNU time, for the sequencer's flow.
 - Python 3 with NumPy and pytest, for the measurement scripts in meas/ and their tests, and matplotlib for `make plots`.
 
-Two commands do all the work:
+These commands do all the work:
 
 ```
-make main     # the whole circuit at typical: 0 dBm tone, enables, clock and comparator; prints its figures
-make check    # netlists, layouts, the measurement tests, signoff run on every configuration, then signoff/pending
-make crossings  # each block's shortest bench at the crossings of process, supply, temperature and passives (not in CI)
+make main           # the whole circuit at typical with the sequencer: 0 dBm tone, one self-test; prints its figures
+make check          # netlists, layouts, the measurement tests, signoff run on every configuration, then signoff/pending
+make flow           # the sequencer through the OpenROAD flow alone
+make model-records  # dense AM/AM, AM/PM and detector curves from the model over supply and temperature (not in CI)
+make crossings      # each block's shortest bench at the crossings of process, supply, temperature and passives (not in CI)
+make plots RUN=...  # the datasheet's curves from the last signoff run
 ```
 
-`make check` is what CI runs (.ci/run installs the Python packages first and prints the wall time). To run one bench at one corner while designing, use `signoff sim signoff/hyaxbandpa.toml BENCH --corner tt`.
+`make check` is what CI runs (.ci/run installs what it can, checks the rest, and prints the wall time against the 30-minute aim). To run one bench at one corner while designing, use `signoff sim signoff/hyaxbandpa.toml BENCH --corner tt`.
 
 ## Layout of the repository
 
@@ -152,9 +175,12 @@ make crossings  # each block's shortest bench at the crossings of process, suppl
 |---|---|
 | design/ | xschem leaf cells (driver_core, power_core, detector, threshold_select, comparator) and the SPICE levels above them (lumped passives, wire loads, decoupling, the top cell hyaxbandpa) |
 | layout/ | the KLayout script that draws driver_core and power_core |
+| rtl/ | the self-test sequencer in SystemVerilog |
+| model/ | the real-number model of the amplifier and detector, and the probe that the model bench drives it with |
+| flow/ | the sequencer's OpenROAD configuration, constraints and flow bench |
 | benches/ | ngspice decks, one for each bench, and the shared bench sources in fixture.spice |
 | meas/ | measurement scripts that turn the decks' waveforms into figures (tone power, OP1dB, PAE, K and mu, detector reading, settling) |
-| tests/ | tests of the measurement scripts, their input cases, and the planted faults |
+| tests/ | tests of the measurement scripts, their input cases, the sequencer's testbenches (tests/logic) and the planted faults |
 | signoff/ | the sign-off configurations (the whole circuit and each drawn core), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, kept out of signoff/ so that CI does not run it |
-| doc/ | the design review table, the notes on design failures, and the scripts that draw the plots and layout pictures |
+| doc/ | the datasheet, the design review table, the notes on design failures, and the scripts that draw the plots and layout pictures |

@@ -1,0 +1,103 @@
+# hyaxbandpa datasheet
+
+hyaxbandpa is the 10 GHz transmit power amplifier of a wearable Doppler radar, on IHP SG13G2 from a single 1.08 to 1.32 V rail. It takes a single-ended 50 ohm input, amplifies it in two neutralized differential common-source stages between lumped baluns, and delivers about 13 dBm into a 50 ohm load at its 1 dB compression point. A square-law detector on the output, a clocked comparator and a small self-test sequencer let a production tester check the output power at DC, without an RF probe.
+
+```
+          balun_in        driver_core          transformer_inter      power_core           balun_out
+rf_in --> [1:2, Q 10] --> [class A pair, Cn] --> [2:2, Q 10] ------> [class AB pair, Cn] --> [2:1, Q 10] --> rf_out --> 50 ohm
+                            ^ en_drv                                    ^ en_pwr                                |
+                            |                                           |                     det_trim -->  detector
+                            |                                           |                                 |     | 100 kohm
+  rst_n, test_mode,   selftest_sequencer --------------------------------+                  det_half (4:1)     +--> det_out
+  tx_on, start  ----> [38-cycle test]  -- th_sel --> threshold_select <-- vth_lo, vth_hi        |
+  clk --------------> pass, fail, done <-- cmp_out <-- comparator <--------------------------------+
+```
+
+The two cores (driver_core and power_core) are drawn and extracted. The baluns and the interstage transformer are lumped models of coupled windings with a Q of 10, outside the drawn cores. The detector, threshold_select and comparator are schematics with estimated wire loads, and the sequencer is synthesisable SystemVerilog that goes through the kit's stock OpenROAD flow.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| rf_in | in | 50 ohm | RF input, single-ended, 10 GHz |
+| rf_out | out | 50 ohm | RF output, single-ended |
+| vdd, vss | supply | 1.08 to 1.32 V | one rail for every block |
+| iref_drv, iref_pwr | in | 50 uA | reference currents sourced into the pins, with a DC path in every mode |
+| tx_on | in | logic | both stages on, outside test mode |
+| test_mode | in | logic | hands the enables and th_sel to the sequencer |
+| rst_n | in | logic | asynchronous reset of the sequencer, low active |
+| start | in | logic | a rising edge, sampled on clk, starts a self-test in test mode |
+| clk | in | 500 MHz | comparator and sequencer clock, from the tester |
+| det_trim | in | 0 to vdd | static detector gain trim |
+| vth_lo, vth_hi | in | 0.02 to 0.35 V | window thresholds on the comparator's scale (a quarter of the detector's inner node) |
+| det_out | out | about 0.13 to 1.1 V | detector output for the tester, through 100 kohm |
+| cmp_out | out | logic | high when det_half is above the selected threshold, valid from 0.5 ns after a rising clk edge to the next |
+| pass, fail, done | out | logic | self-test result, held until the next start or reset |
+
+Inside the IP the sequencer drives en_drv, en_pwr and th_sel. With test_mode low both enables follow tx_on through a plain multiplexer, so the amplifier needs no clock in normal use.
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -20 to 85 C |
+| Carrier | 10 GHz |
+| Source and load | 50 ohm |
+| Reference currents | 50 uA each |
+| Clock (self-test only) | 500 MHz, from the tester |
+| Tester tone (self-test only) | 0 dBm at rf_in |
+
+The corners that every result below is judged at are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with worst-case passives at the slow corners and best-case passives at the fast one.
+
+RESULTS
+
+## Self-test
+
+A tester screens the saturated output power with the part in its socket and no RF probe. For each part it does the following.
+
+1. Trim. At 27 C and 1.2 V it sets det_trim so that a 0 dBm tone at rf_out steps det_out by V0 = 23.2 mV above its zero level (P0 = 0 dBm). Our benches apply that tone to the detector alone, from a 50 ohm source into a 50 ohm load.
+2. Zero. It reads det_out with both stages disabled (tx_on low, test_mode low). That is det_zero, and it is held for every later supply and temperature.
+3. Thresholds. A reading is P0 + 10 log10((det_out - det_zero) / V0), so the level for a power P is det_zero + V0 10^((P - P0)/10). vth_lo is a quarter of the level for 8 dBm. vth_hi is a quarter of the level for 15.3 dBm + 20 log10(vdd / 1.2 V), which lies above the saturated output at that supply and below the detector's ceiling, so that a part whose detector has railed fails.
+4. Sequence. With rst_n high and test_mode high, it applies the 0 dBm tone and the 500 MHz clock and raises start. The sequencer runs the 38 cycles below and sets done, with pass when the output lies inside the window and fail otherwise. Both enables stay on after done, so the tester can read det_out at leisure, until it lowers test_mode, resets or starts again.
+
+As an example at tt (the top bench's own trim on the extracted cores, run below), the trim lands at about 0.46 V, det_zero is about 0.131 V, vth_lo is about 0.070 V and vth_hi about 0.234 V, and the saturated output of about 14.1 dBm sits near 0.20 V on the comparator's scale.
+
+| Clock edge after the start edge S | Sequencer |
+|---|---|
+| S | both enables low |
+| S+1 | en_drv high |
+| S+9 | en_pwr high |
+| S+9 to S+25 | vth_lo selected, dwell |
+| S+25 | the comparator's decision against vth_lo is made |
+| S+27 | that decision is stored, th_sel high (vth_hi) |
+| S+35 | the comparator's decision against vth_hi is made |
+| S+37 | that decision is stored, pass or fail and done set |
+
+Each dwell is eight cycles (16 ns), which covers the bias settling of each stage (16 ns at most) and the detector's settling (10 ns at most). The decision that is stored comes from the edge that ends the dwell and passes two flip-flops, so the first comparison comes 32 ns after en_pwr. test_mode falling clears the sequence at once, without a clock. pass, fail and done hold through it, and clear only on reset or a new start.
+
+## Real-number model
+
+model/hyaxbandpa_model.sv is a real-number SystemVerilog model for chip simulations. The output tone is the input tone times the complex gain of the enable state (both off, driver only, both on), interpolated in AM/AM and AM/PM tables against input power. det_out settles first-order toward det_zero plus the trimmed square-law step of the output power, clipped at its ceiling, and cmp_out compares a quarter of it with the selected threshold on each rising clk edge. The model bench makes its tables at each corner from transistor runs of the whole circuit and of the detector, and compares the model with the transistors at drive levels between the table points. doc/notes/model.md describes the tables and the comparison.
+
+## Curves
+
+The curves come from the sign-off run named under Results, with the cores extracted, and are drawn by doc/plots.py (`make plots RUN="..."`). The layout pictures are drawn from the GDS by doc/layout_png.py.
+
+![S-parameters at the four corners](img/sparam.png)
+
+![Rollett K and mu from 1 to 30 GHz](img/stability.png)
+
+![Output power and PAE against input power](img/power.png)
+
+![AM/AM and AM/PM](img/am_pm.png)
+
+![Detector reading error against output power](img/detector_error.png)
+
+![driver_core layout](img/driver_core_layout.png)
+
+![power_core layout](img/power_core_layout.png)
+
+## Open items
+
+OPEN
