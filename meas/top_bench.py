@@ -35,16 +35,6 @@ RAILED_PIN_DBM = -200.0
 RAILED_STEP = "10p"
 
 
-# window top at 1.2 V for each process; it follows the saturated swing, 20 log10(vdd / 1.2)
-HIGH_DBM_1V2 = {"ss": 15.3, "tt": 15.3, "ff": 15.3}
-# starves the replica far beyond any RF level, so the loop rails
-RAIL_OFFSET = -0.3
-RAILED_STOP = "46n"
-# the forced ceiling needs no tone, and without it the run can take 10 ps steps
-RAILED_PIN_DBM = -200.0
-RAILED_STEP = "10p"
-
-
 # window
 
 def level_for(power_dbm, trim):

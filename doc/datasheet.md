@@ -50,7 +50,23 @@ Inside the IP the sequencer drives en_drv, en_pwr and th_sel. With test_mode low
 
 The corners that every result below is judged at are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with worst-case passives at the slow corners and best-case passives at the fast one.
 
-RESULTS
+## Results
+
+Every figure comes from one `.ci/run` on commit 7eddba1 in a fresh clone (SIGNOFF OPEN, exit 0, 6262 s on 8 cores). driver_core and power_core are simulated as Magic extracts them; the detector, threshold_select, comparator and kit cells as schematics; the sequencer as RTL in Icarus.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| S21 at 10 GHz (dB) | at least 12 | | 16.73 (worst) | | 21.22 (best) | extracted cores |
+| OP1dB (dBm) | at least 8 | | 11.86 (worst) | | 13.79 (best) | extracted cores |
+| Whole circuit, 0 dBm tone, output (dBm) | at least 8 | 14.12 | 12.77 | | 15.01 | extracted cores |
+| Self-test, tester's window: pass, fail, done | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | extracted cores, sequencer in d_cosim |
+| Self-test, window above or below the output: pass, fail, done | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | extracted cores, sequencer in d_cosim |
+| Railed detector fails the self-test | 1 | 1 | 1 | 1 | 1 | extracted cores |
+| Model gain against transistors (dB) | at most 0.5 | 0.080 | 0.138 | 0.079 | 0.163 | model and extracted cores |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL |
+| Flow: violations, setup and hold slack slow / fast (ns) | 0, at least 0 | 0; 0.289, 0.135 / 0.893, 0.031 | | | | routed sequencer |
+
+All four planted faults were caught in that run (679 s). The driver's own compression at OP1dB misses at ss_hot (0.574 dB against 0.5) and the S11 stretch row misses at every corner; both are listed below. The README gives every other row of the run.
 
 ## Self-test
 
@@ -100,4 +116,10 @@ The curves come from the sign-off run named under Results, with the cores extrac
 
 ## Open items
 
-OPEN
+- The driver's compression at OP1dB is 0.574 dB at ss_hot against 0.5 dB (signoff/pending, six attempts in doc/notes/driver_compression.md).
+- The 1.32 V cm_stability runs at the crossings were not completed (signoff/pending).
+- The schematic and the extraction disagree on Cgd per finger; Cn is centred on the extraction (doc/notes/core_isolation_extracted.md).
+- S11 misses its stretch row at every corner, and OP1dB at ff_cold (13.8 dBm) sits close to the detector's 14 dBm range.
+- The model holds the gain flat above 4.5 dBm of input and leaves out the bias settling after an enable. Its idle supply power at 1.32 V is 26.1 mW (doc/notes/model_records.md).
+- The sequencer's asynchronous clear from rst_n and test_mode is timed on the assumption that the tester moves both in step with clk.
+- CI took 6262 s against the 30-minute aim, because each whole-circuit transient on the extracted cores runs 15 to 25 minutes.

@@ -52,4 +52,4 @@ Above 4.5 dBm of input, the top of the tables, the model holds the gain flat, so
 
 ## Run log
 
-The nominal run was first made with `make model-records MODEL_RUNS=nominal`. Its curves step failed with "model_probe.vvp: Unable to open input file", because the probe ran in a relative folder. After that was fixed, `make model-records MODEL_RUNS="supply temperature"` made the other four runs in 19 min 25 s (two at a time). It exited 1 because the target then still counted the row missed at 1.32 V as a failed run. The whole target was then run once more as it stands, with `make model-records`.
+The nominal run was first made with `make model-records MODEL_RUNS=nominal`. Its curves step failed with "model_probe.vvp: Unable to open input file", because the probe ran in a relative folder. After that was fixed, `make model-records MODEL_RUNS="supply temperature"` made the other four runs in 19 min 25 s (two at a time). It exited 1 because the target then still counted the row missed at 1.32 V as a failed run. The whole target was then run once more as it stands, with `make model-records`. That run took 27 min 17 s (44 min of CPU), printed the row missed at 1.32 V, and ended with exit status 0. It gave exactly the same figures as the earlier runs, and those are the figures above.
