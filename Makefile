@@ -28,9 +28,13 @@ build/netlist/%.spice: design/%.sch
 # drawn cores from the layout script; CN_SIDE=... overrides the neutralization capacitor's side (um)
 gds: $(GDS)
 
+# the kit's PCell library writes each preprocessed module to one fixed name in the temp folder
+# and deletes it after loading, so every klayout here gets a temp folder of its own
 build/gds/%.gds: layout/cores.py
-	@mkdir -p $(@D); rm -f $@
-	klayout -zz -rd cell=$* -rd out=$@ $(if $(CN_SIDE),-rd cn_side=$(CN_SIDE)) -r layout/cores.py
+	@mkdir -p $(@D) build/tmp; rm -f $@
+	tmp=$$(mktemp -d $(abspath build/tmp)/klayout.XXXXXX) && \
+	  TMPDIR=$$tmp klayout -zz -rd cell=$* -rd out=$@ $(if $(CN_SIDE),-rd cn_side=$(CN_SIDE)) -r layout/cores.py; \
+	  status=$$?; rm -rf $$tmp; exit $$status
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
 
 test:
