@@ -8,7 +8,9 @@ review of the first release, with its sign-off repeated at crossings of the
 specification's ranges, added R7 to R12. Each
 finding below gives the failing case, its severity, the fix that the design
 now carries and the bench or row that covers it. Bench and row names are those
-of ``signoff/hyaxbandpa.toml``.
+of ``signoff/hyaxbandpa.toml``. A figure given for the extracted cores
+comes from the ``.ci/run`` of commit 2bbae9d, and a figure on the schematic
+names its own source.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +163,7 @@ of ``signoff/hyaxbandpa.toml``.
        14 dBm, sweeps on to 17.5 dBm for range and monotonicity, and fails
        if it stops short.
      - ``detector``; row ``r3_op1db_in_detector_range`` holds OP1dB at or
-       below 14 dBm at every corner (11.5 dBm at most).
+       below 14 dBm at every corner (13.79 dBm at most, at ff_cold).
    * - R4
      - Reading det_zero again at each temperature and supply adds a
        calibration that the specification does not allow, and hides the

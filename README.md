@@ -20,58 +20,48 @@ rf_in --> [1:2, Q 10] --> [class A pair, Cn] --> [2:2, Q 10] ------> [class AB p
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make check`, which is `signoff run` on every configuration) on commit 20298dd in a fresh clone. In that run driver_core and power_core are simulated as Magic extracts their layouts (capacitance only), and the detector, threshold_select, comparator and the kit's standard cells as schematics. The commits after 20298dd rename two elements of the winding models, give the detector and top benches one shared printer, and touch documents and tests; a fresh clone of 1150a0f gave the same figures for sparam at the four corners, quiescent at tt, the detector bench at tt and both drawn cores' configurations. Empty cells are corners at which the specification does not set the row.
+One `.ci/run` of commit 2bbae9d in a fresh clone, with an empty HOME, on 8 cores, ended SIGNOFF OPEN with exit 0 in 5706 s. driver_core and power_core each end SIGNOFF PASS on their own configurations (DRC, LVS, extraction and the isolation of the pair alone). In that run both cores are simulated as Magic extracts their layouts (capacitance only), the detector, threshold_select, comparator and the kit's standard cells as schematics, and the sequencer as RTL in Icarus. The sign-off table labels the top level's netlist "schematic", but its cells.spice carries both cores as extracted by Magic. doc/datasheet.md gives every row at every corner. The table below gives the worst corner of the main rows from the same run.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| S21 at 10 GHz (dB) | at least 12 | 19.57 | 16.73 | 18.58 | 21.22 |
-| S21 at 10 GHz, worst of 30 mismatch samples (dB) | at least 11 | | 16.34 | 18.08 | |
-| Rollett K, least from 1 to 30 GHz | above 1 | 3509 | 17.6 | 17.3 | 13.0 |
-| mu, least from 1 to 30 GHz | above 1 | 1.015 | 1.013 | 1.013 | 1.018 |
-| K at 1.32 V | above 1 | | 7.96 | 7.03 | |
-| S11 from 9.5 to 10.5 GHz (dB), stretch | below -10 | -5.31 | -3.75 | -3.59 | -7.51 |
-| OP1dB at 10 GHz (dBm) | at least 8 | 13.04 | 11.86 | 12.37 | 13.79 |
-| PAE at OP1dB (%) | at least 10 | 32.9 | 31.6 | 34.0 | 32.7 |
-| Peak PAE (%), stretch | at least 18 | 33.5 | | | |
-| Power stage peak Vds at OP1dB (V), reported | none | 2.27 | 1.99 | 2.05 | 2.51 |
-| Power stage peak Vds over the sweep to +2 dBm in (V), reported | none | 2.48 | 2.15 | 2.24 | 2.76 |
-| vdd ripple at 20 GHz at OP1dB (mV) | at most 30 | 13.7 | 13.2 | 12.8 | 14.0 |
-| Driver's own compression at OP1dB (dB) | at most 0.5 | 0.30 | 0.57 | 0.34 | 0.09 |
-| Quiescent supply power (mW) | at most 25 | 22.2 | | | |
-| Detector reading error, -5 dBm to 14 dBm, after the trim (dB) | at most 2 | 0.65 | 0.79 | | 1.23 |
-| Detector settling to 1% (ns) | at most 10 | 4.62 | 7.93 | 5.59 | 3.95 |
-| Whole circuit, 0 dBm tone: output power (dBm) | at least 8 | 14.12 | 12.77 | 13.36 | 15.01 |
-| Whole circuit: cmp_out right with vth_lo (8 dBm) and with vth_hi | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| Whole circuit: headroom of the detector's ceiling over vth_hi (mV) | at least 20 | 49.2 | 52.6 | 56.3 | 40.9 |
-| Comparator decision at 2.5 mV overdrive (ns) | at most 0.5 | | | 0.495 | |
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| S21 at 10 GHz (dB) | at least 12 | 16.73 | ss_hot |
+| S21 at 10 GHz, 30 mismatch samples (dB) | at least 11 | 16.34 | ss_hot |
+| Rollett K and mu, least from 1 to 30 GHz | above 1 | 13.0 and 1.012 | ff_cold, ss_hot |
+| OP1dB (dBm) | at least 8 | 11.86 | ss_hot |
+| PAE at OP1dB (%) | at least 10 | 31.6 | ss_hot |
+| Quiescent supply power (mW) | at most 25 | 22.2 | tt |
+| Detector reading error after the trim (dB) | at most 2 | 1.23 | ff_cold |
+| Whole circuit, 0 dBm tone, output power (dBm) | at least 8 | 12.77 | ss_hot |
+| Self-test pass, fail, done: tester's window / window wholly above the output / wholly below it | 1, 0, 1 / 0, 1, 1 / 0, 1, 1 | as the limit | all four |
+| Model gain against transistors (dB) | at most 0.5 | 0.163 | ff_cold |
+| Sequencer: logic failures, unknown outputs after reset, flow violations | 0 | 0, 0, 0 | |
+| Sequencer: worst setup and hold slack (ns) | at least 0 | 0.289, 0.031 | slow, fast |
+| Driver's own compression at OP1dB (dB) | at most 0.5 | 0.574, missed | ss_hot |
+| S11 from 9.5 to 10.5 GHz (dB), stretch | at most -10 | -3.59, missed | ss_cold |
 
-Each drawn core also passes its own configuration (signoff/driver_core.toml and signoff/power_core.toml, SIGNOFF PASS): KLayout DRC, LVS by Magic and netgen, and the isolation of the pair alone on its extraction.
+All four planted faults were caught in that run (777 s). driver_cn_uncrossed fails k_min (K = -14.1 at tt), detector_feedback_open fails detector_step_response (a step of 0.46 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.8 mW against 25, and its run prints the model's small-signal gain moved from 19.57 to 22.55 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
 
-| Differential S12 of the pair alone at 10 GHz, extracted (dB) | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| driver_core | at most -30 | -60.9 | -37.6 | -38.7 | -37.9 |
-| power_core | at most -30 | -58.1 | -34.8 | -35.9 | -34.8 |
-
-The S21 peak lies near 9.6 GHz on the extracted cores, because their gate capacitance pulls the interstage down from the 11 GHz it was tuned to on the schematic. The input match has moved with it, to a minimum near 9.5 GHz. The power pair's peak drain-source voltage is still above the 1.5 V that the kit's model card gives for sg13_lv at every corner, though the 2f0 traps brought it down from 3.6 V to 2.8 V at ff_cold. It is the main reliability risk of the amplifier, and it is reported, not limited, as the specification asks.
+The S21 peak lies near 9.6 GHz on the extracted cores, because their gate capacitance pulls the interstage down from the 11 GHz it was tuned to on the schematic. The input match has moved with it, to a minimum near 9.5 GHz. The power pair's peak drain-source voltage (2.76 V at ff_cold over the sweep) is above the 1.5 V that the kit's model card gives for sg13_lv at every corner. It is the main reliability risk of the amplifier, and it is reported, not limited, as the specification asks.
 
 ![S-parameters at the four corners](doc/img/sparam.png)
 
 ![Power sweep at the four corners](doc/img/power.png)
 
-The plots are drawn by doc/plots.py (`make plots RUN="..."`) from the same run.
+The plots are drawn by doc/plots.py (`make plots RUN="..."`) from the same run, and the datasheet shows the rest (stability, AM/PM and the detector's error).
 
 ### Open items
 
 signoff/pending lists everything that is not met or not built, and CI prints it. In this release:
 
+- The driver's own compression at OP1dB is 0.574 dB at ss_hot on the extracted cores, against 0.5 dB. Six attempts are recorded in doc/notes/driver_compression.md. OP1dB itself holds 11.86 dBm there.
+- Every block's shortest testbench holds its rows at the crossings of `make crossings` (doc/notes/crossings.md). The last runs, cm_stability at 1.32 V at the four crossings, were made on commit 2bbae9d with the extracted cores. Those crossings are run by hand, outside CI, and most of them on earlier commits, so they should be run again after any change to the cores or the windings.
 - Cn is centred on Magic's extraction, where every finger of a pair is a device of its own. The kit's multi-finger model card, which the schematic uses, gives about 0.4 fF less gate-drain capacitance a finger, so on the schematic the same Cn over-neutralizes both pairs by about 30 % and the amplifier is unstable (K = -1.33 near 13.9 GHz at tt, `signoff sim ... sparam --schematic`). Only one of the two views can be right, and which one silicon follows must be settled, for example on a test structure, before tape-out. doc/notes/core_isolation_extracted.md gives the figures.
-- The driver's own compression at OP1dB is 0.57 dB at ss_hot on the extracted cores, against 0.5 dB. Six attempts are recorded in doc/notes/driver_compression.md. OP1dB itself holds 11.9 dBm there.
-- The input match misses the S11 stretch row at every corner, and worse on the extracted cores (-3.6 to -7.5 dB), because balun_in was tuned on the schematic.
-- OP1dB at ff_cold is 13.8 dBm, close to the 14 dBm up to which the detector is judged (row r3_op1db_in_detector_range).
+- The input match misses the S11 stretch row at every corner (-3.6 to -7.5 dB), because balun_in was tuned on the schematic.
+- OP1dB at ff_cold is 13.79 dBm, close to the 14 dBm up to which the detector is judged (row r3_op1db_in_detector_range).
 - The comparator is specified at 2.5 mV of overdrive, and at 2.0 mV it makes wrong decisions at several corners (doc/notes/comparator_wire_load.md). The headroom row for vth_hi covers it with 20 mV.
-- The crossings of `make crossings` were run for every block (doc/notes/crossings.md) and all rows hold there except the 1.32 V runs of cm_stability, which were not completed.
 - The detector device is 1 um long and is simulated with the quasi-static model. A scratch comparison with the non-quasi-static model showed 4 to 14 % more rectification, rising with temperature (doc/notes/detector_quasi_static_model.md).
-- CI took 65 minutes (3886 s) on 8 cores against the 30-minute aim, because the extracted cores hold every finger as a device of its own and each whole-circuit transient takes about 15 minutes. On a machine with two cores it would take about four times as long, beyond CI's two hours, so the next release must shorten it (for example fewer power levels, or the whole-circuit decks split).
+- The model holds the gain flat above its last table point (4.5 dBm in) and leaves out the bias settling after an enable (doc/notes/model.md, doc/notes/model_records.md).
+- CI took 5706 s (95 minutes) on 8 cores in the run above, about three times the 30-minute aim. The twelve whole-circuit self-test decks (three windows at four corners) set that time. With eight runs sharing the cores, one deck took 20 to 25 minutes at tt, ss_hot and ff_cold and 36 to 39 minutes at ss_cold, which is inside the bench limit of 60 minutes only because the configuration's patience of 2 doubles the default 30. On a machine with fewer cores CI would take correspondingly longer.
 
 ## Design
 

@@ -52,21 +52,52 @@ The corners that every result below is judged at are tt (1.2 V, 27 C), ss_hot (1
 
 ## Results
 
-Every figure comes from one `.ci/run` on commit 7eddba1 in a fresh clone (SIGNOFF OPEN, exit 0, 6262 s on 8 cores). driver_core and power_core are simulated as Magic extracts them; the detector, threshold_select, comparator and kit cells as schematics; the sequencer as RTL in Icarus.
+Every figure below comes from one `.ci/run` of commit 2bbae9d in a fresh clone with an empty HOME, on 8 cores (`make check`, which is `signoff run` on every configuration). In that run driver_core and power_core are the netlists that Magic extracted from their drawn layouts (capacitance only). The detector, threshold_select, comparator and the kit's standard cells are schematics, and the sequencer is RTL in Icarus. The sign-off table labels the top level's netlist "schematic", while its cells.spice carries both cores as extracted by Magic. An empty cell is a corner at which the row is not set.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| S21 at 10 GHz (dB) | at least 12 | | 16.73 (worst) | | 21.22 (best) | extracted cores |
-| OP1dB (dBm) | at least 8 | | 11.86 (worst) | | 13.79 (best) | extracted cores |
-| Whole circuit, 0 dBm tone, output (dBm) | at least 8 | 14.12 | 12.77 | | 15.01 | extracted cores |
+| S21 at 10 GHz (dB) | at least 12 | 19.57 | 16.73 | 18.58 | 21.22 | extracted cores |
+| S21 at 10 GHz, worst of 30 mismatch samples (dB) | at least 11 | | 16.34 | 18.08 | | extracted cores |
+| Rollett K, least from 1 to 30 GHz | above 1 | 3509 | 17.6 | 17.3 | 13.0 | extracted cores |
+| mu, least from 1 to 30 GHz | above 1 | 1.015 | 1.012 | 1.012 | 1.018 | extracted cores |
+| Rollett K at 1.32 V | above 1 | | 7.96 | 7.03 | | extracted cores |
+| S11 from 9.5 to 10.5 GHz (dB), stretch | at most -10 | -5.31 | -3.75 | -3.59 | -7.50 | extracted cores, missed |
+| OP1dB (dBm) | at least 8 | 13.04 | 11.86 | 12.37 | 13.79 | extracted cores |
+| PAE at OP1dB (%) | at least 10 | 32.9 | 31.6 | 34.0 | 32.7 | extracted cores |
+| Peak PAE (%), stretch | at least 18 | 33.5 | | | | extracted cores |
+| Power pair peak Vds at OP1dB (V), reported | none | 2.27 | 1.99 | 2.05 | 2.51 | extracted cores |
+| Power pair peak Vds over the sweep to +2 dBm in (V), reported | none | 2.48 | 2.15 | 2.24 | 2.76 | extracted cores |
+| vdd ripple at 20 GHz at OP1dB (mV) | at most 30 | 13.7 | 13.2 | 12.8 | 14.0 | extracted cores |
+| Driver's own compression at OP1dB (dB) | at most 0.5 | 0.30 | 0.57 | 0.34 | 0.09 | extracted cores, missed at ss_hot |
+| Quiescent supply power (mW) | at most 25 | 22.2 | | | | extracted cores |
+| Bias settling after en_drv, en_pwr (ns) | at most 16 | 9.96, 10.27 | 12.26, 12.52 | 12.21, 12.64 | 8.19, 8.52 | extracted cores |
+| Detector reading error, -5 to 14 dBm, after the trim (dB) | at most 2 | 0.65 | 0.79 | | 1.23 | schematic |
+| Detector settling to 1 % (ns) | at most 10 | 4.62 | 7.93 | 5.59 | 3.95 | schematic |
+| Comparator decision at 2.5 mV overdrive (ns) | at most 0.5 | | | 0.495 | | schematic |
+| Whole circuit, 0 dBm tone, output power (dBm) | at least 8 | 14.12 | 12.77 | 13.36 | 15.01 | extracted cores |
+| Headroom of the detector's ceiling over vth_hi (mV) | at least 20 | 49.2 | 52.6 | 56.3 | 40.9 | extracted cores |
 | Self-test, tester's window: pass, fail, done | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | extracted cores, sequencer in d_cosim |
-| Self-test, window above or below the output: pass, fail, done | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | extracted cores, sequencer in d_cosim |
-| Railed detector fails the self-test | 1 | 1 | 1 | 1 | 1 | extracted cores |
-| Model gain against transistors (dB) | at most 0.5 | 0.080 | 0.138 | 0.079 | 0.163 | model and extracted cores |
+| Self-test, window wholly above the output: pass, fail, done | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | extracted cores, sequencer in d_cosim |
+| Self-test, window wholly below the output: pass, fail, done | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | extracted cores, sequencer in d_cosim |
+| Self-test with the detector forced to its ceiling: fail | 1 | 1 | 1 | 1 | 1 | extracted cores, sequencer in d_cosim |
+| Model gain against transistors (dB) | at most 0.5 | 0.080 | 0.138 | 0.079 | 0.163 | model against extracted cores |
+| Model phase against transistors (deg), reported | none | 0.57 | 0.62 | 0.61 | 0.52 | model against extracted cores |
+| Model idle supply power (mW) | at most 25 | 22.0 | | | | model, tables from extracted cores |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL |
-| Flow: violations, setup and hold slack slow / fast (ns) | 0, at least 0 | 0; 0.289, 0.135 / 0.893, 0.031 | | | | routed sequencer |
+| Flow violations | 0 | 0 | | | | routed sequencer |
+| Setup and hold slack, slow corner (ns) | at least 0 | 0.289, 0.135 | | | | routed sequencer, 1.08 V, 125 C |
+| Setup and hold slack, fast corner (ns) | at least 0 | 0.893, 0.031 | | | | routed sequencer, 1.32 V, -40 C |
 
-All four planted faults were caught in that run (679 s). The driver's own compression at OP1dB misses at ss_hot (0.574 dB against 0.5) and the S11 stretch row misses at every corner; both are listed below. The README gives every other row of the run.
+The detector bench runs once for each process, over supply and temperature, so ss_hot stands for both slow corners there. Each drawn core also passes its own configuration (SIGNOFF PASS), with KLayout DRC, LVS by Magic and netgen, and the isolation of the pair alone on its extraction.
+
+| Differential S12 of the pair alone at 10 GHz, extracted (dB) | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| driver_core | at most -30 | -60.9 | -37.6 | -38.7 | -37.9 |
+| power_core | at most -30 | -58.1 | -34.8 | -35.9 | -34.8 |
+
+All four planted faults were caught in that run (777 s). driver_cn_uncrossed fails k_min (K = -14.1 at tt), detector_feedback_open fails detector_step_response (a step of 0.46 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.8 mW against 25, and its run prints the model's small-signal gain moved from 19.57 to 22.55 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
+
+Each whole-circuit self-test deck simulates 77.5 ns. In this run, with eight runs sharing the eight cores, a deck took 20 to 25 minutes at tt, ss_hot and ff_cold and 36 to 39 minutes at ss_cold, The limit is 60 minutes a run, the default 30 doubled by the configuration's patience of 2, so the ss_cold decks are inside it only with that patience. The railed run took 3 to 5.5 minutes more.
 
 ## Self-test
 
@@ -77,7 +108,7 @@ A tester screens the saturated output power with the part in its socket and no R
 3. Thresholds. A reading is P0 + 10 log10((det_out - det_zero) / V0), so the level for a power P is det_zero + V0 10^((P - P0)/10). vth_lo is a quarter of the level for 8 dBm. vth_hi is a quarter of the level for 15.3 dBm + 20 log10(vdd / 1.2 V), which lies above the saturated output at that supply and below the detector's ceiling, so that a part whose detector has railed fails.
 4. Sequence. With rst_n high and test_mode high, it applies the 0 dBm tone and the 500 MHz clock and raises start. The sequencer runs the 38 cycles below and sets done, with pass when the output lies inside the window and fail otherwise. Both enables stay on after done, so the tester can read det_out at leisure, until it lowers test_mode, resets or starts again.
 
-As an example at tt (the top bench's own trim on the extracted cores, run below), the trim lands at about 0.46 V, det_zero is about 0.131 V, vth_lo is about 0.070 V and vth_hi about 0.234 V, and the saturated output of about 14.1 dBm sits near 0.20 V on the comparator's scale.
+As an example at tt, in the top bench of the run named under Results (its own trim, extracted cores), the trim lands at 0.463 V, det_zero is 0.131 V, vth_lo is 0.070 V and vth_hi 0.234 V, and the saturated output of 14.1 dBm sits at 0.193 V on the comparator's scale.
 
 | Clock edge after the start edge S | Sequencer |
 |---|---|
@@ -98,7 +129,7 @@ model/hyaxbandpa_model.sv is a real-number SystemVerilog model for chip simulati
 
 ## Curves
 
-The curves come from the sign-off run named under Results, with the cores extracted, and are drawn by doc/plots.py (`make plots RUN="..."`). The layout pictures are drawn from the GDS by doc/layout_png.py.
+The curves come from the sign-off run named under Results and are drawn by doc/plots.py (`make plots RUN="..."`). The S-parameter, stability and power curves are on the extracted cores, and the detector's error curves on the detector's schematic alone. The layout pictures are drawn from the GDS by doc/layout_png.py.
 
 ![S-parameters at the four corners](img/sparam.png)
 
@@ -117,9 +148,8 @@ The curves come from the sign-off run named under Results, with the cores extrac
 ## Open items
 
 - The driver's compression at OP1dB is 0.574 dB at ss_hot against 0.5 dB (signoff/pending, six attempts in doc/notes/driver_compression.md).
-- The 1.32 V cm_stability runs at the crossings were not completed (signoff/pending).
 - The schematic and the extraction disagree on Cgd per finger; Cn is centred on the extraction (doc/notes/core_isolation_extracted.md).
 - S11 misses its stretch row at every corner, and OP1dB at ff_cold (13.8 dBm) sits close to the detector's 14 dBm range.
 - The model holds the gain flat above 4.5 dBm of input and leaves out the bias settling after an enable. Its idle supply power at 1.32 V is 26.1 mW (doc/notes/model_records.md).
 - The sequencer's asynchronous clear from rst_n and test_mode is timed on the assumption that the tester moves both in step with clk.
-- CI took 6262 s against the 30-minute aim, because each whole-circuit transient on the extracted cores runs 15 to 25 minutes.
+- CI took 5706 s on 8 cores against the 30-minute aim, because each whole-circuit self-test deck on the extracted cores runs 20 to 39 minutes (see Results).

@@ -65,7 +65,18 @@ dr9_driver_settle and dr9_power_settle (at most 16 ns) are met at all four.
 | ff_wcs_cold_high | 0.00034 | 0.00012 | 0.0061 | 0.025 |
 | ss_bcs_hot_low | 0.00160 | 0.00006 | 0.0029 | 0.028 |
 
-dr8_driver_cm and dr8_power_cm, and r8_driver_cm_tone and r8_power_cm_tone (all at most 0.1), are met at all four, the closest being the power pair under the tone at ss_cold_high (0.035). With the extracted cores one run of this testbench took about 14 minutes, and the pass was stopped during the extra runs at 1.32 V that r8_driver_cm_high_supply and r8_power_cm_high_supply ask for, so those two rows have no figure from the crossings yet. The four figures above are read from the run folders.
+dr8_driver_cm and dr8_power_cm, and r8_driver_cm_tone and r8_power_cm_tone (all at most 0.1), are met at all four, the closest being the power pair under the tone at ss_cold_high (0.035). These four figures are read from the run folders of the pass above, which was stopped during the extra runs at 1.32 V that r8_driver_cm_high_supply and r8_power_cm_high_supply ask for.
+
+Those runs were made later, on commit 2bbae9d with the cores as Magic extracts them, in two calls of `signoff sim crossings/hyaxbandpa.toml cm_stability --samples 0 -j 2`, one with `--corner ss_cold_high,ff_wcs_cold_high` and one with `--corner ff_hot_low,ss_bcs_hot_low --at vdd=1.32`. The first call also runs ss_cold_high and ff_wcs_cold_high a second time for the 1.32 V rows, with the same figures, and took about 26 minutes on two cores. The second took about 16.
+
+| Crossing at 1.32 V | drv_cm_decay | pwr_cm_decay | drv_cm_decay_tone | pwr_cm_decay_tone |
+|---|---|---|---|---|
+| ss_cold_high | 0.00036 | 0.00013 | 0.0029 | 0.022 |
+| ff_wcs_cold_high | 0.00034 | 0.00012 | 0.0045 | 0.035 |
+| ff_hot_low | 0.00015 | 0.00011 | 0.0008 | 0.016 |
+| ss_bcs_hot_low | 0.00016 | 0.00012 | 0.0054 | 0.035 |
+
+r8_driver_cm_high_supply and r8_power_cm_high_supply (at most 0.1) are met at all four, at 0.00036 and 0.00013 at most (ss_cold_high), and so are the other four rows of the testbench in these runs.
 
 ### detector_step
 
