@@ -71,7 +71,7 @@ Every figure below comes from one `.ci/run` of commit 2bbae9d in a fresh clone w
 | Driver's own compression at OP1dB (dB) | at most 0.5 | 0.30 | 0.57 | 0.34 | 0.09 | extracted cores, missed at ss_hot |
 | Quiescent supply power (mW) | at most 25 | 22.2 | | | | extracted cores |
 | Bias settling after en_drv, en_pwr (ns) | at most 16 | 9.96, 10.27 | 12.26, 12.52 | 12.21, 12.64 | 8.19, 8.52 | extracted cores |
-| Detector reading error, -5 to 14 dBm, after the trim (dB) | at most 2 | 0.65 | 0.79 | | 1.23 | schematic |
+| Detector reading error from -5 dBm to OP1dB, after the trim (dB) | at most 2 | 0.65 | 0.79 | | 1.23 | schematic |
 | Detector settling to 1 % (ns) | at most 10 | 4.62 | 7.93 | 5.59 | 3.95 | schematic |
 | Comparator decision at 2.5 mV overdrive (ns) | at most 0.5 | | | 0.495 | | schematic |
 | Whole circuit, 0 dBm tone, output power (dBm) | at least 8 | 14.12 | 12.77 | 13.36 | 15.01 | extracted cores |
@@ -97,7 +97,7 @@ The detector bench runs once for each process, over supply and temperature, so s
 
 All four planted faults were caught in that run (777 s). driver_cn_uncrossed fails k_min (K = -14.1 at tt), detector_feedback_open fails detector_step_response (a step of 0.46 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.8 mW against 25, and its run prints the model's small-signal gain moved from 19.57 to 22.55 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
 
-Each whole-circuit self-test deck simulates 77.5 ns. In this run, with eight runs sharing the eight cores, a deck took 20 to 25 minutes at tt, ss_hot and ff_cold and 36 to 39 minutes at ss_cold, The limit is 60 minutes a run, the default 30 doubled by the configuration's patience of 2, so the ss_cold decks are inside it only with that patience. The railed run took 3 to 5.5 minutes more.
+Each whole-circuit self-test deck simulates 77.5 ns. In this run, with eight runs sharing the eight cores, a deck took 20 to 25 minutes at tt, ss_hot and ff_cold and 36 to 39 minutes at ss_cold. The limit is 60 minutes a run, the default 30 doubled by the configuration's patience of 2, so the ss_cold decks are inside it only with that patience. The railed run took 3 to 5.5 minutes more.
 
 ## Self-test
 
