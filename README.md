@@ -67,11 +67,11 @@ signoff/pending lists everything that is not met or not built, and CI prints it.
 
 ### Signal path
 
-Both stages are differential NMOS pairs at 0.13 um. The driver (class A, 96 um a side) runs at about 8.8 mA and the power pair (class AB, 160 um a side) at about 7.1 mA quiescent. Each pair carries two cross-coupled cap_cmim neutralization capacitors, from the drain of one side to the gate of the other, which cancel the differential part of Cgd. As in "A Two-Stage X-Band 20.7-dBm Power Amplifier in 40-nm CMOS Technology" (Section 2.2), they sit at the minimum of the pair's simulated S12. On the schematic that minimum is at 36 fF for the driver and 59 fF for the power pair. On the drawn cores, which is what the specification's rows are judged on, it is at 46 fF and 76 fF, and that is what both cores now carry (see Layout). The `neutralization` bench prints both optima every run, and its rows hold Cn within 5 % of the extracted one.
+Both stages are differential NMOS pairs at 0.13 um. The driver (class A, 96 um a side) runs at 8.76 mA and the power pair (class AB, 160 um a side) at 7.07 mA quiescent (quiescent bench at tt in the CI run of 2bbae9d, extracted cores). Each pair carries two cross-coupled cap_cmim neutralization capacitors, from the drain of one side to the gate of the other, which cancel the differential part of Cgd. As in "A Two-Stage X-Band 20.7-dBm Power Amplifier in 40-nm CMOS Technology" (Section 2.2), they sit at the minimum of the pair's simulated S12. On the schematic that minimum is at 36 fF for the driver and 59 fF for the power pair. On the drawn cores, which is what the specification's rows are judged on, it is at 47 fF and 77 fF, and both cores carry Cn within 0.2 % of it (neutralization bench at tt, CI run of 2bbae9d; see Layout). The `neutralization` bench prints both optima every run, and its rows hold Cn within 5 % of the extracted one.
 
 The baluns and the interstage transformer are lumped models of coupled windings (ngspice K elements) with no node shared between primary and secondary, so the drain supply tap never touches the gate bias tap. A tapped winding is two halves coupled at 0.7, as in an interleaved winding. The primary-to-secondary coupling is 0.75. Each winding has 0.5 ohm per nH of series resistance and a parallel resistance that sets its Q to 10 at 10 GHz, and the `winding_q` bench reads those element values back. transformer_inter has no tuning capacitor. The power pair's gate capacitance, which grows with drive, pulls the interstage resonance from about 11 GHz toward 10 GHz and so cancels most of the driver's soft compression (doc/notes/power_stage_common_mode_compression.md).
 
-Two things were added to the windings in this release. Each power gate has 790 ohm of rppd to its tap in transformer_inter. The worst-case MIM over-neutralizes the pairs at the slow corners, and at 1.32 V the first release was only conditionally stable there (K = 0.50). On the schematic the loss held K near 2.5 there for 0.7 dB of gain, and on the extracted cores with Cn centred on them K is 7.0 and 8.0 at 1.32 V (doc/notes/interstage_gate_damping.md). Each drain tap is also a node of its own now, reached from the supply bus through its feed line, with a damped cap_cmim trap that brings the winding's common-mode inductance to series resonance at 20 GHz. The drains' even harmonics then return to vss next to the pair instead of through the rail. That cut the 20 GHz ripple on vdd at OP1dB from 84 mV to 13 to 14 mV on the extracted cores, took the common mode off the driver's drains (which had been the real cause of its compression) and lowered the power pair's peak drain-source voltage (doc/notes/drain_tap_trap.md, doc/notes/driver_compression.md).
+Two things were added to the windings in the second release. Each power gate has 790 ohm of rppd to its tap in transformer_inter. The worst-case MIM over-neutralizes the pairs at the slow corners, and at 1.32 V the first release was only conditionally stable there (K = 0.50). On the schematic the loss held K near 2.5 there for 0.7 dB of gain, and on the extracted cores with Cn centred on them K is 7.0 and 8.0 at 1.32 V (sparam bench, CI run of 2bbae9d) (doc/notes/interstage_gate_damping.md). Each drain tap is also a node of its own now, reached from the supply bus through its feed line, with a damped cap_cmim trap that brings the winding's common-mode inductance to series resonance at 20 GHz. The drains' even harmonics then return to vss next to the pair instead of through the rail. That cut the 20 GHz ripple on vdd at OP1dB from 84 mV to 13 to 14 mV on the extracted cores (power bench, CI run of 2bbae9d), took the common mode off the driver's drains (which had been the real cause of its compression) and lowered the power pair's peak drain-source voltage (doc/notes/drain_tap_trap.md, doc/notes/driver_compression.md).
 
 ### Bias
 
@@ -89,7 +89,7 @@ Magic extracts every finger as a device of its own, and the kit's model card giv
 
 ### Detector
 
-The detector samples rf_out through a capacitive tap of 45 fF in series (about 1:9), so its device stays in square law up to 14 dBm. A plain square law on a resistor would follow the kit's mobility and drift by about 1.9 dB from 27 to 85 C, so the detector is a balancing loop instead. The tapped device and an identical replica drive a three-stage amplifier, whose output is fed back through a resistor divider into the detector's source until the two average currents are equal. The output then depends on the RF swing and the device's overdrive, and the overdrive is held nearly constant over temperature by a gate bias taken from a two-diode stack mixed with a flat reference. A beta-multiplier with a start-up circuit feeds both. The replica's source network sets a positive zero level of about 0.13 V, and det_trim moves the overdrive for the one-point trim. An RC filter removes the 10 and 20 GHz ripple, a 4:1 rppd divider feeds the comparator (det_half), and the test pin det_out hangs off the inner node through 100 kohm, so the tester's 20 pF never slows the node that the comparator reads. The 4:1 scale keeps the detector's ceiling (65 to 80 mV below vdd) inside the comparator's 0.35 V range at 1.32 V. The detector draws about 0.45 mA. The notes doc/notes/detector_*.md follow the failures met on the way.
+The detector samples rf_out through a capacitive tap of 45 fF in series (about 1:9), so its device stays in square law up to 14 dBm. A plain square law on a resistor would follow the kit's mobility and drift by about 1.9 dB from 27 to 85 C (DR5 in doc/design_review.rst), so the detector is a balancing loop instead. The tapped device and an identical replica drive a three-stage amplifier, whose output is fed back through a resistor divider into the detector's source until the two average currents are equal. The output then depends on the RF swing and the device's overdrive, and the overdrive is held nearly constant over temperature by a gate bias taken from a two-diode stack mixed with a flat reference. A beta-multiplier with a start-up circuit feeds both. The replica's source network sets a positive zero level of about 0.13 V, and det_trim moves the overdrive for the one-point trim. An RC filter removes the 10 and 20 GHz ripple, a 4:1 rppd divider feeds the comparator (det_half), and the test pin det_out hangs off the inner node through 100 kohm, so the tester's 20 pF never slows the node that the comparator reads. The 4:1 scale keeps the detector's ceiling (60 to 80 mV below vdd, detector bench on the schematic, doc/notes/detector_selftest_window.md and detector_output_scale.md) inside the comparator's 0.35 V range at 1.32 V. The detector draws about 0.45 mA at tt (schematic, doc/notes/detector_mismatch_clipping.md). The notes doc/notes/detector_*.md follow the failures met on the way.
 
 ### Self-test window
 
@@ -111,7 +111,7 @@ model/hyaxbandpa_model.sv models the amplifier as the input tone times a complex
 
 ### Threshold select and comparator
 
-Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator is a static PMOS preamplifier (gain about 4 at ss_cold) ahead of a PMOS-input StrongARM latch, whose outputs set an SR latch directly. The preamplifier keeps the StrongARM's input level where it integrates fastest and shields the thresholds from kickback. The latch NMOS are 0.3 um long, because the kit's NMOS conducts several times more at that length near threshold than at 0.13 um. cmp_out is high when det_half is above the selected threshold. A kit sg13g2_buf_16 at the clk pin drives the clock route to the comparator, and a 10 um square cap_cmim holds the preamplifier's bias node when a threshold steps. The nets between the self-test blocks and to their pads carry estimated wire loads (design/selftest_wire_load.spice, Metal2 at 0.15 fF/um). doc/notes/comparator_decision_time.md and doc/notes/comparator_wire_load.md record how the decision time was held under 0.5 ns at ss_cold with those loads.
+Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator is a static PMOS preamplifier (gain 4.0 at ss_cold, operating point of the schematic in doc/notes/comparator_wire_load.md) ahead of a PMOS-input StrongARM latch, whose outputs set an SR latch directly. The preamplifier keeps the StrongARM's input level where it integrates fastest and shields the thresholds from kickback. The latch NMOS are 0.3 um long, because the kit's NMOS conducts several times more at that length near threshold than at 0.13 um. cmp_out is high when det_half is above the selected threshold. A kit sg13g2_buf_16 at the clk pin drives the clock route to the comparator, and a 10 um square cap_cmim holds the preamplifier's bias node when a threshold steps. The nets between the self-test blocks and to their pads carry estimated wire loads (design/selftest_wire_load.spice, Metal2 at 0.15 fF/um). doc/notes/comparator_decision_time.md and doc/notes/comparator_wire_load.md record how the decision time was held under 0.5 ns at ss_cold with those loads.
 
 ## Ports
 
