@@ -40,8 +40,9 @@ Xtrap_r trap_m vss vss rppd w=80u l=0.5u b=0
 Xtap_c ct tap_m cap_cmim w=31.6u l=31.6u
 Xtap_r tap_m vss vss rppd w=20u l=0.5u b=0
 
-* gate damping, about 790 ohm a side: the worst-case MIM over-neutralizes the power pair at the
-* slow corners, and this loss holds K above 2 there at 1.32 V for 0.7 dB of gain
-Xdamp_p gp ct vss rppd w=1u l=2.8u b=0
-Xdamp_n gn ct vss rppd w=1u l=2.8u b=0
+* gate damping, about 306 ohm a side. The power pair's loop goes unstable near 8.5 GHz with its
+* neutralization 15 % under and near 10.5 GHz with it 10 % over, either side of the carrier, so
+* only a broadband loss holds both; this one keeps K above 1.7 in both cases for about 2.4 dB of gain
+Xdamp_p gp ct vss rppd w=2u l=2.1u b=0
+Xdamp_n gn ct vss rppd w=2u l=2.1u b=0
 .ends transformer_inter
