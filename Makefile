@@ -117,3 +117,19 @@ model-records: netlist gds
 	test -n "$$tables" || { echo "no model tables were made"; exit 1; }; \
 	python3 meas/model_records.py $(MODEL_RECORDS)/curves $$tables || status=1; \
 	exit $$status
+
+# gate-drain capacitance of one pair side in each device description, at tt, outside CI;
+# the kit's .spiceinit finds the models and OSDI files from $PDK, and the deck exits 1 on a bad figure
+DEVICE_CGD := build/device_cgd
+DEVICE_CGD_FIGURES := 22
+
+.PHONY: device-cgd
+device-cgd:
+	@mkdir -p $(DEVICE_CGD)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(DEVICE_CGD)/
+	cd $(DEVICE_CGD) && PDK=ihp-sg13g2 ngspice -b $(abspath benches/device_cgd.sp) > run.log 2>&1; \
+	  status=$$?; grep '^device_cgd:' run.log; \
+	  test $$status = 0 || { echo "device-cgd: ngspice failed, see $(DEVICE_CGD)/run.log"; exit 1; }
+	@grep -E '^[a-z0-9_]+_ff = ' $(DEVICE_CGD)/run.log
+	@test "$$(grep -cE '^[a-z0-9_]+_ff = [-+0-9.eE]+$$' $(DEVICE_CGD)/run.log)" = $(DEVICE_CGD_FIGURES) \
+	  || { echo "device-cgd: not every figure was measured, see $(DEVICE_CGD)/run.log"; exit 1; }

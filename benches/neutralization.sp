@@ -79,7 +79,7 @@ vpcm_dn pcm_dn_ac 0 dc 0 ac 1
 cdrv_bias drv_bias 0 1u
 cpwr_bias pwr_bias 0 1u
 
-* driver pair copy on the schematic's devices, gates from the core's bias
+* driver pair copy on the kit's multi-finger card (one device a side, pre_layout = 1), gates from the core's bias
 xmd1 dd1 gd1 0 0 sg13_lv_nmos w=96u l=0.13u ng=48
 xmd2 dd2 gd2 0 0 sg13_lv_nmos w=96u l=0.13u ng=48
 xcd1 dd1 gd2 cap_cmim w={side_drv} l={side_drv}
@@ -175,32 +175,32 @@ else
     let y0 = drv_s12[kd - 1]
     let y1 = drv_s12[kd]
     let y2 = drv_s12[kd + 1]
-    let drv_cn_opt_schematic_ff = x1 - 0.5 * ((x1 - x0)^2 * (y1 - y2) - (x1 - x2)^2 * (y1 - y0)) / ((x1 - x0) * (y1 - y2) - (x1 - x2) * (y1 - y0))
+    let drv_cn_opt_multifinger_ff = x1 - 0.5 * ((x1 - x0)^2 * (y1 - y2) - (x1 - x2)^2 * (y1 - y0)) / ((x1 - x0) * (y1 - y2) - (x1 - x2) * (y1 - y0))
     let x0 = pwr_c[kp - 1]
     let x1 = pwr_c[kp]
     let x2 = pwr_c[kp + 1]
     let y0 = pwr_s12[kp - 1]
     let y1 = pwr_s12[kp]
     let y2 = pwr_s12[kp + 1]
-    let pwr_cn_opt_schematic_ff = x1 - 0.5 * ((x1 - x0)^2 * (y1 - y2) - (x1 - x2)^2 * (y1 - y0)) / ((x1 - x0) * (y1 - y2) - (x1 - x2) * (y1 - y0))
+    let pwr_cn_opt_multifinger_ff = x1 - 0.5 * ((x1 - x0)^2 * (y1 - y2) - (x1 - x2)^2 * (y1 - y0)) / ((x1 - x0) * (y1 - y2) - (x1 - x2) * (y1 - y0))
 
     let drv_cn_error_pct = 100 * abs(drv_cn_residual_ff) / drv_cn_opt_ff
     let pwr_cn_error_pct = 100 * abs(pwr_cn_residual_ff) / pwr_cn_opt_ff
     * signed: positive where the core's Cn over-neutralizes the multi-finger device
-    let drv_cn_over_schematic_pct = 100 * (drv_cn_ff - drv_cn_opt_schematic_ff) / drv_cn_opt_schematic_ff
-    let pwr_cn_over_schematic_pct = 100 * (pwr_cn_ff - pwr_cn_opt_schematic_ff) / pwr_cn_opt_schematic_ff
-    echo "drv_cn_opt_schematic_ff = $&drv_cn_opt_schematic_ff"
+    let drv_cn_over_multifinger_pct = 100 * (drv_cn_ff - drv_cn_opt_multifinger_ff) / drv_cn_opt_multifinger_ff
+    let pwr_cn_over_multifinger_pct = 100 * (pwr_cn_ff - pwr_cn_opt_multifinger_ff) / pwr_cn_opt_multifinger_ff
+    echo "drv_cn_opt_multifinger_ff = $&drv_cn_opt_multifinger_ff"
     echo "drv_cn_ff = $&drv_cn_ff"
     echo "drv_cn_residual_ff = $&drv_cn_residual_ff"
     echo "drv_cn_opt_ff = $&drv_cn_opt_ff"
     echo "drv_cn_error_pct = $&drv_cn_error_pct"
-    echo "drv_cn_over_schematic_pct = $&drv_cn_over_schematic_pct"
-    echo "pwr_cn_opt_schematic_ff = $&pwr_cn_opt_schematic_ff"
+    echo "drv_cn_over_multifinger_pct = $&drv_cn_over_multifinger_pct"
+    echo "pwr_cn_opt_multifinger_ff = $&pwr_cn_opt_multifinger_ff"
     echo "pwr_cn_ff = $&pwr_cn_ff"
     echo "pwr_cn_residual_ff = $&pwr_cn_residual_ff"
     echo "pwr_cn_opt_ff = $&pwr_cn_opt_ff"
     echo "pwr_cn_error_pct = $&pwr_cn_error_pct"
-    echo "pwr_cn_over_schematic_pct = $&pwr_cn_over_schematic_pct"
+    echo "pwr_cn_over_multifinger_pct = $&pwr_cn_over_multifinger_pct"
   end
 end
 .endc

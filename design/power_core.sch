@@ -14,8 +14,8 @@ C {ipin.sym} -620 500 0 0 {name=p6 lab=iref}
 C {ipin.sym} -620 770 0 0 {name=p7 lab=en}
 C {iopin.sym} -620 300 0 1 {name=p8 lab=vdd}
 C {iopin.sym} -620 620 0 1 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -280 0 0 0 {name=M1 l=0.13u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 1 {name=M2 l=0.13u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 0 0 0 {name=M1[79:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout" ad=0.38p pd=2.38u as=0.38p ps=2.38u pre_layout=0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 1 {name=M2[79:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout" ad=0.38p pd=2.38u as=0.38p ps=2.38u pre_layout=0}
 N -620 -160 -260 -160 {}
 N -260 -160 -260 -30 {}
 N -260 -160 -100 -160 {}
@@ -173,3 +173,7 @@ N -440 770 -440 820 {}
 N -440 820 -420 820 {}
 N -620 770 -440 770 {}
 T {enable inverter} -300 820 0 0 0.2 0.2 {}
+T {80 fingers of 2 um, one device each
+as extracted (pre_layout = 0)} -600 -80 0 0 0.2 0.2 {}
+T {80 fingers of 2 um, one device each
+as extracted (pre_layout = 0)} 360 -80 0 0 0.2 0.2 {}

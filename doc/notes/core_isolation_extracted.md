@@ -11,7 +11,7 @@ Figures in dB, extracted. The slow corners carry the worst-case MIM (about 10 % 
 
 ## How Cn was found
 
-The first layout carried the schematic's Cn (36 fF and 59 fF), and on its extraction the row was missed: -31.4 dB for the driver and -28.0 dB for the power pair at tt, -28.6 dB and -25.4 dB at ff_cold. We then stepped Cn in a scratch copy of the project. For each step the layout was redrawn with `make -B build/gds/CELL.gds CN_SIDE=...`, the schematic got the same cap_cmim side so that the extraction still matched it, and `signoff sim signoff/CELL.toml isolation --corner tt` ran on Magic's extraction. Sides are rounded to 10 nm, so the first rows are 36.1 fF and 59.0 fF.
+The first layout carried the Cn of the multi-finger schematic (36 fF and 59 fF), and on its extraction the row was missed: -31.4 dB for the driver and -28.0 dB for the power pair at tt, -28.6 dB and -25.4 dB at ff_cold. We then stepped Cn in a scratch copy of the project. For each step the layout was redrawn with `make -B build/gds/CELL.gds CN_SIDE=...`, the schematic got the same cap_cmim side so that the extraction still matched it, and `signoff sim signoff/CELL.toml isolation --corner tt` ran on Magic's extraction. Sides are rounded to 10 nm, so the first rows are 36.1 fF and 59.0 fF.
 
 | driver Cn (fF) | side (um) | S12 (dB) | | power Cn (fF) | side (um) | S12 (dB) |
 |---|---|---|---|---|---|---|
@@ -29,35 +29,37 @@ The three rows around each minimum were repeated with the layout script as it st
 
 ## Cause: one device per finger
 
-The extracted optimum lies 27 % and 29 % above the schematic's, far more than the wiring adds. Magic writes every finger of the pair as a device of its own (w = 2u, ng = 1). The kit's model card gives the outer fringe capacitance as cfrw = 2e-16 / ng (sg13g2_moslv_parm.lib), so a 48-finger device carries the fringe of one finger, while 48 single fingers carry it 48 times. A scratch AC test at tt (drain at 1.2 V, gate at 0.45 V, 10 GHz) reads the gate-drain capacitance of the driver's 96 um side as:
+The extracted optimum, 47.0 fF in the driver and 77.4 fF in the power pair, lies 30 % and 31 % above the optimum on the kit's multi-finger card (36.2 fF and 58.9 fF), which the schematics used when this was found. That is far more than the wiring adds. Magic writes every finger of the pair as a device of its own (w = 2u, ng = 1, pre_layout = 0). The kit's model card gives the outer fringe capacitance as cfrw = 2e-16 / ng (sg13g2_moslv_parm.lib), so a 48-finger device carries the fringe of one finger, while 48 single fingers carry it 48 times. benches/device_cgd.sp (`make device-cgd`, this branch) reads the gate-drain capacitance of one side at the quiescent bias of tt (drain at 1.2 V, gate at its tap, 10 GHz):
 
-| Netlist of one side | Cgd (fF) |
-|---|---|
-| one device, w = 96u, ng = 48 (schematic) | 39.2 |
-| 24 devices, w = 4u, ng = 2 (as drawn) | 48.5 |
-| 48 devices, w = 2u, ng = 1 (as extracted) | 58.2 |
+| Netlist of one side | Driver, 48 fingers (fF) | Power pair, 80 fingers (fF) |
+|---|---|---|
+| one device, ng = 48 or 80, pre_layout = 1 (multi-finger card) | 36.2 | 58.9 |
+| one device a finger, pre_layout = 0 (as extracted) | 44.0 | 72.5 |
+| one device a finger, pre_layout = 1 | 54.9 | 90.4 |
 
-That is 0.4 fF for each finger, about 19 fF for each driver side and 32 fF for each power side. To separate the two, the extraction with the first layout's Cn was simulated once more with each side's fingers joined back into the schematic's device and every extracted capacitor kept (scratch netlist edit, same decks):
+Splitting the device adds 0.39 fF of fringe a finger, and pre_layout = 0, which Magic writes, takes 0.23 fF of it back through a shorter overlap. The devices therefore differ by 0.16 fF a finger, 7.7 fF a driver side and 13.5 fF a power side. The extraction adds 3.0 fF (4.9 fF in the power pair) of wiring from each drain to its own gate, and about 1.0 fF (1.35 fF) to Cn, as the neutralization bench on the extracted cores reads them. Of the 9.7 fF (17.0 fF) by which the drawn Cn exceeds the multi-finger card's optimum, the devices account for about four fifths and the wiring for about a fifth. doc/notes/device_description.md gives the equations and the card's lines.
+
+To separate the two, the extraction with the first layout's Cn was simulated once more with each side's fingers joined back into one multi-finger device and every extracted capacitor kept (scratch netlist edit, same decks):
 
 | Core | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | driver_core | -43.9 | -45.6 | -50.2 | -35.9 |
 | power_core | -41.7 | -42.5 | -47.4 | -33.0 |
 
-Stepping Cn on that netlist put the optimum of the wiring alone at 38 fF for the driver and near 62.5 fF for the power pair, about 5.5 % above the schematic's values. Magic's netlist holds 3.0 fF from each drain to its own gate (4.9 fF in the power pair) against 0.9 fF (1.4 fF) from each drain to the other gate.
+Stepping Cn on that netlist put the optimum of the wiring alone at 38 fF for the driver and near 62.5 fF for the power pair, about 5.5 % above the multi-finger card's optima. Magic's netlist holds 3.0 fF from each drain to its own gate (4.9 fF in the power pair) against 0.9 fF (1.4 fF) from each drain to the other gate.
 
 ## Risk that remains
 
-Which of the two descriptions is nearer the silicon is not settled here. On the kit's multi-finger card, which the schematic uses (one device of ng = 48 or 80 a side), the same Cn over-neutralizes both pairs by about a quarter. The neutralization bench reports it every run (drv_cn_over_schematic_pct and pwr_cn_over_schematic_pct, 26.8 % and 28.8 % at tt, `signoff sim signoff/hyaxbandpa.toml neutralization --corner tt --schematic`). The whole amplifier on the schematic with these Cn gives:
+Which of the two descriptions is nearer the silicon is not settled here, and device_description.md bounds it. On the kit's multi-finger card (one device of ng = 48 or 80 a side) the same Cn over-neutralizes both pairs by 29.7 % (driver) and 31.1 % (power pair) at tt. The neutralization bench reports it every run as drv_cn_over_multifinger_pct and pwr_cn_over_multifinger_pct, which compare Cn with the optimum of the bench's pair copies on that card (`signoff sim signoff/hyaxbandpa.toml neutralization --corner tt`, extracted cores, this branch). With the bare Cn of the schematic instead of the extracted Cn and its wiring the same figures read 26.8 % and 28.8 % (`--schematic`). The whole amplifier on the multi-finger schematic of commit fdc7af0 with these Cn gives:
 
-| Run (schematic, no mismatch) | S21 at 10 GHz (dB) | K least | mu least |
+| Run (multi-finger schematic, no mismatch) | S21 at 10 GHz (dB) | K least | mu least |
 |---|---|---|---|
 | tt, 1.2 V | 15.9 | -1.33 at 13.9 GHz | 0.54 at 14.1 GHz |
 | tt, 1.32 V | 16.4 | -1.58 at 14.2 GHz | 0.37 at 14.3 GHz |
 | ss_hot, 1.32 V | 13.9 | -1.72 at 14.7 GHz | -0.08 at 14.4 GHz |
 | ss_cold, 1.32 V | 16.0 | -1.84 at 14.6 GHz | -0.12 at 14.3 GHz |
 
-The runs are `signoff sim signoff/hyaxbandpa.toml sparam --corner C --schematic --samples 0`, with `--at vdd=1.32` at the slow corners. So if the silicon follows the multi-finger card, the amplifier is not unconditionally stable near 14 GHz even at tt. The extracted netlist, which the rows judge, is unconditionally stable at every corner (next section).
+The runs are `signoff sim signoff/hyaxbandpa.toml sparam --corner C --schematic --samples 0`, with `--at vdd=1.32` at the slow corners. So if the silicon follows the multi-finger card, the amplifier is not unconditionally stable near 14 GHz even at tt. The extracted netlist, which the rows judge, is unconditionally stable at every corner (next section). The schematics now describe the fingers as drawn (device_description.md). On them the amplifier is stable at tt (K = 42.7, mu = 1.015) and at ff_cold (K = 25.6), but not at ss_cold and 1.32 V (K = -0.35 near 12.9 GHz, mu = 0.83), because without the extracted wiring Cn stands 17 % above its optimum there (sparam and neutralization benches with `--schematic`, this branch).
 
 ## The amplifier with both cores extracted
 
@@ -82,15 +84,15 @@ signoff/hyaxbandpa.toml names the GDS of both cores, so every bench that uses th
 
 The quiescent bench at tt gives 22.2 mW from the supply (at most 25), 8.76 mA in the driver pair and 7.07 mA in the power pair, gate taps at 0.662 V and 0.578 V, and no DC on rf_out. The neutralization rows read 0.07 % (driver) and 0.19 % (power pair) at tt.
 
-Every row of the specification holds. The driver's compression at ss_hot (0.57 dB) misses its own row, while the schematic with the same Cn reads 0.004 dB there (`signoff sim signoff/hyaxbandpa.toml power --corner ss_hot --schematic`), so the miss comes with the extracted cores. The interstage was tuned high so that the power pair's gate capacitance, which grows with drive, pulls it toward 10 GHz, and the extracted pair starts out with more of it. The input match is worse than on the schematic (-10.6 dB at tt in release 1), which we put down to the extra gate capacitance of the split fingers detuning the input balun, and the S21 peak moves from about 11 GHz on the schematic to 9.6 GHz. Neither was separated by a run.
+Every row of the specification holds. The driver's compression at ss_hot (0.57 dB) misses its own row, while the multi-finger schematic with the same Cn read 0.004 dB there (`signoff sim signoff/hyaxbandpa.toml power --corner ss_hot --schematic`, before the fingers were split), so the miss comes with the extracted cores. The interstage was tuned high so that the power pair's gate capacitance, which grows with drive, pulls it toward 10 GHz, and the extracted pair starts out with more of it. The input match is worse than on the schematic, and the S21 peak moves from about 11 GHz on the schematic to 9.6 GHz. The split fingers are not the cause, because the schematic with one device a finger still reads -10.45 dB and peaks near 11.1 GHz at tt (`signoff sim signoff/hyaxbandpa.toml sparam --corner tt --schematic`, this branch). That leaves the extracted wiring (279 fF in driver_core alone, the pex figure of `signoff run signoff/driver_core.toml`) detuning the balun and the interstage.
 
 ## Neutralization bench
 
-The rows neutralization_driver and neutralization_power judge the cores that signoff simulates, which are the extracted ones once the layout keys are set. For each core, the bench drives the drains in differential mode with the gates held at AC ground, and reads the residual feedback capacitance of one side, C_res = Cgd - Cn = -Im(Y13 - Y14) / omega at 10 GHz. A second instance of the core, driven in common mode, gives Cgd + Cn, so Cn itself (with its wiring) is measured too. The optimum is Cn + C_res and the error is |C_res| / (Cn + C_res), with no sweep. The pair copies on the schematic's devices keep the S12 sweep and report their optimum as drv_cn_opt_schematic_ff and pwr_cn_opt_schematic_ff.
+The rows neutralization_driver and neutralization_power judge the cores that signoff simulates, which are the extracted ones once the layout keys are set. For each core, the bench drives the drains in differential mode with the gates held at AC ground, and reads the residual feedback capacitance of one side, C_res = Cgd - Cn = -Im(Y13 - Y14) / omega at 10 GHz. A second instance of the core, driven in common mode, gives Cgd + Cn, so Cn itself (with its wiring) is measured too. The optimum is Cn + C_res and the error is |C_res| / (Cn + C_res), with no sweep. The pair copies on the kit's multi-finger card keep the S12 sweep and report their optimum as drv_cn_opt_multifinger_ff and pwr_cn_opt_multifinger_ff.
 
 The Y parameters come from an AC analysis rather than from the sp analysis, because ngspice's sp run time grows steeply past eight ports (one sp point: 0.5 s with 8 ports, 1.8 s with 9, 19 s with 10, over 5 min with 12).
 
-Known answers, from `signoff sim signoff/hyaxbandpa.toml neutralization --corner tt --schematic` in a scratch copy:
+Known answers, from `signoff sim signoff/hyaxbandpa.toml neutralization --corner tt --schematic` in a scratch copy, while the schematics still held the multi-finger devices of the copies:
 
 | Case | Cn measured (fF) | C_res (fF) | Optimum by residual (fF) | Optimum by the copies' sweep (fF) |
 |---|---|---|---|---|

@@ -19,7 +19,7 @@ The driver's drains carried about 100 mV of common mode at 20 GHz at OP1dB. On o
 
 ## On the extracted cores
 
-With both cores drawn and Cn centred on their extraction, the driver's compression at OP1dB came back at ss_hot: 0.574 dB against 0.5 (tt 0.30, ss_cold 0.34, ff_cold 0.09 dB; `signoff sim signoff/hyaxbandpa.toml power --corner C`, extracted cores). The schematic with the same Cn reads 0.004 dB there. The extracted power pair's gate capacitance is larger, and the amplifier's S21 peak moves from about 11 GHz down to 9.6 GHz, so the interstage no longer sits high enough for the drive-dependent gate capacitance to pull it in. Two more attempts, both extracted, power bench at ss_hot, in scratch copies:
+With both cores drawn and Cn centred on their extraction, the driver's compression at OP1dB came back at ss_hot: 0.574 dB against 0.5 (tt 0.30, ss_cold 0.34, ff_cold 0.09 dB; `signoff sim signoff/hyaxbandpa.toml power --corner C`, extracted cores). The multi-finger schematic of that time, with the same Cn, read 0.004 dB there. The extracted power pair's gate capacitance is larger, and the amplifier's S21 peak moves from about 11 GHz down to 9.6 GHz, so the interstage no longer sits high enough for the drive-dependent gate capacitance to pull it in. Two more attempts, both extracted, power bench at ss_hot, in scratch copies:
 
 5. transformer_inter's secondary inductance 0.85 times (Q and loss kept): 0.608 dB, OP1dB 11.83 dBm, S21 at ss_hot 16.40 dB.
 6. The secondary 0.75 times: 0.593 dB, OP1dB 11.83 dBm, S21 at ss_hot 14.75 dB.
