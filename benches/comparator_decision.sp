@@ -11,12 +11,13 @@ rdecap decap 0 0.5
 * the comparator's own branch, to read its current
 vcmp_idd vdd vdd_cmp 0
 
-* clock through two kit inverters to the pin, then the chip's buffer that drives the route
+* clock through two kit inverters to the clk pin, then the chip's inverter that drives the
+* route to the comparator (clkb_cmp); the decision is timed from the pin
 vclock clock_src 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
 rclock clock_src clock_in 50
 xclock1 clock_b clock_in vdd 0 sg13g2_inv_1
-xclock2 clock_pin clock_b vdd 0 sg13g2_inv_1
-xclock_buf clk clock_pin vdd 0 sg13g2_buf_16
+xclock2 clk clock_b vdd 0 sg13g2_inv_1
+xclk_inv clkb_cmp clk vdd 0 sg13g2_inv_16
 
 * common mode in five steps, five cycles each
 vcm cm 0 pwl(0 0.02 10.2n 0.02 10.25n 0.1 20.2n 0.1 20.25n 0.2 30.2n 0.2 30.25n 0.3 40.2n 0.3 40.25n 0.35)
@@ -39,13 +40,13 @@ vsel sel_src 0 {vdd}
 xsel sel sel_src vdd 0 sg13g2_inv_1
 
 xths vth_lo vth_hi sel vth vdd 0 threshold_select
-xcmp inp vth clk cmp_out vdd_cmp 0 comparator
+xcmp inp vth clkb_cmp cmp_out vdd_cmp 0 comparator
 
 * next stage
 xload load_b cmp_out vdd 0 sg13g2_inv_1
 
 * wire loads as in the chip, without the detector's own nets
-xwire 0 0 0 inp vth_lo vth_hi sel vth clk cmp_out 0 selftest_wire_load
+xwire 0 0 0 inp vth_lo vth_hi sel vth clkb_cmp cmp_out 0 selftest_wire_load
 
 * the SR latch starts low through .ic, and the first cycle sets it
 .ic v(cmp_out)=0 v(xcmp.outb)=1

@@ -19,18 +19,20 @@ vsel sel_src 0 pulse({vdd} 0 2n 50p 50p 10n 40n)
 rsel sel_src sel_in 50
 xsel sel sel_in vdd 0 sg13g2_inv_1
 
-* comparator held in reset, so that its input is the load a new threshold meets
+* comparator held in reset through the chip's clock inverter, so that its input is the load
+* a new threshold meets
 vclock clock_src 0 {vdd}
 xclock clk clock_src vdd 0 sg13g2_inv_1
+xclk_inv clkb_cmp clk vdd 0 sg13g2_inv_16
 vdet det_src 0 0.2
 rdet det_src det_half 1k
 
 xths vth_lo vth_hi sel vth vdd 0 threshold_select
-xcmp det_half vth clk cmp_out vdd 0 comparator
+xcmp det_half vth clkb_cmp cmp_out vdd 0 comparator
 
 * the comparator's next stage, and the wire loads as in the chip without the detector's own nets
 xload load_b cmp_out vdd 0 sg13g2_inv_1
-xwire 0 0 0 det_half vth_lo vth_hi sel vth clk cmp_out 0 selftest_wire_load
+xwire 0 0 0 det_half vth_lo vth_hi sel vth clkb_cmp cmp_out 0 selftest_wire_load
 
 .option method=gear
 .control

@@ -6,7 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -500 0 0 {name=p2 lab=inn}
-C {ipin.sym} -400 315 0 0 {name=p3 lab=clk}
+C {ipin.sym} -400 315 0 0 {name=p3 lab=clkb}
 C {opin.sym} 3400 490 0 0 {name=p4 lab=out}
 C {iopin.sym} -400 -640 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -400 -600 0 1 {name=p6 lab=vss}
@@ -67,27 +67,12 @@ N -400 -200 180 -200 {}
 N -400 -500 500 -500 {}
 N 500 -500 500 -200 {}
 N 500 -200 460 -200 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reset edge, not timing critical} 115 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fast fall into the tail gate and the resets} 115 370 0 0 0.2 0.2 {}
-N 20 280 20 315 {}
-N 20 315 20 350 {}
-N -20 250 -60 250 {}
-N -60 250 -60 315 {}
-N -60 315 -60 380 {}
-N -60 380 -20 380 {}
-N -400 315 -60 315 {}
-N 20 315 200 315 {}
+N -400 315 200 315 {}
 C {lab_pin.sym} 200 315 0 1 {name=l11 lab=clkb}
-N 20 250 20 220 {}
-N 20 220 20 200 {}
-C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vdd}
-N 20 380 20 410 {}
-N 20 410 20 430 {}
-C {lab_pin.sym} 20 430 0 0 {name=l13 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -130 0 0 {name=M7 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {low to evaluate, high to reset} -380 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -130 0 0 {name=M7 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {tail stays near vdd while integrating} 1420 -218 0 0 0.2 0.2 {}
+T {gated straight from the route} 1420 -204 0 0 0.2 0.2 {}
 N 1400 -130 1400 -160 {}
 N 1400 -160 1400 -180 {}
 C {lab_pin.sym} 1400 -180 0 0 {name=l14 lab=vdd}

@@ -25,10 +25,11 @@ xdec vdd vss vdd_decap
 * self-test path
 xdet rf_out det_trim det_out det_half vdd vss detector
 xths vth_lo vth_hi th_sel vth_sel vdd vss threshold_select
-* the clock route to the comparator has its own buffer at the pin, because a minimum driver
-* gives its 55 fF a 0.5 ns edge at ss_cold
-xclk_buf clk_cmp clk vdd vss sg13g2_buf_16
-xcmp det_half vth_sel clk_cmp cmp_out vdd vss comparator
-xwl_st rf_out det_trim det_out det_half vth_lo vth_hi th_sel vth_sel clk_cmp cmp_out vss selftest_wire_load
+* the clock route to the comparator has its own driver at the pin, because a minimum driver
+* gives its 45 fF a 0.5 ns edge at ss_cold. The driver is one inverter, and the comparator
+* evaluates while clkb_cmp is low, so no other stage lies between the pin and the latch.
+xclk_inv clkb_cmp clk vdd vss sg13g2_inv_16
+xcmp det_half vth_sel clkb_cmp cmp_out vdd vss comparator
+xwl_st rf_out det_trim det_out det_half vth_lo vth_hi th_sel vth_sel clkb_cmp cmp_out vss selftest_wire_load
 
 .ends hyaxbandpa

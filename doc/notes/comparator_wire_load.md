@@ -25,7 +25,7 @@ The comparator_decision testbench therefore now runs 25 cycles over the five lev
 
 ## Fix
 
-The clock route has its own driver. A kit sg13g2_buf_16 at the clk pin of hyaxbandpa drives the route to the comparator (net clk_cmp), so the edge no longer depends on what drives the pin, and the testbench models the same chain (two kit inverters to the pin, then the buffer and the route). With buf_8 there the comparator took 0.507 ns at ss_cold.
+The clock route has its own driver. A kit sg13g2_buf_16 at the clk pin of hyaxbandpa drives the route to the comparator (net clk_cmp), so the edge no longer depends on what drives the pin, and the testbench models the same chain (two kit inverters to the pin, then the buffer and the route). With buf_8 there the comparator took 0.507 ns at ss_cold. The driver, and the point from which the decision is timed, changed later (doc/notes/comparator_clock_pin.md).
 
 The speed now comes from the preamplifier's gain instead of a faster StrongARM. In the comparator:
 
