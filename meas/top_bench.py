@@ -30,9 +30,9 @@ ABOVE_LOW_DBM = 2.0
 WINDOWS = ("inside", "below", "above")
 # starves the replica far beyond any RF level, so the loop rails
 RAIL_OFFSET = -0.3
-# the forced ceiling needs no tone, and without it the run can take 10 ps steps
+# the forced ceiling needs no tone, and without it the run can take 20 ps steps
 RAILED_PIN_DBM = -200.0
-RAILED_STEP = "10p"
+RAILED_STEP = "20p"
 
 
 # window
