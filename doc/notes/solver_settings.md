@@ -55,4 +55,4 @@ The margin of gain_error_db is 0.42 dB at tt and ss_cold, so a tenth is 0.042 dB
 
 ## Power and cm_stability benches
 
-Both are left at reltol 1e-4 with their own step limits (1 ps and 2 ps). The power bench took 1042 s at tt (op1db_dbm 13.044, driver_comp_db 0.302). Its dr2_driver_compression row is still missed at ss_hot (0.574 dB against 0.5), where a tenth of the margin is 0.007 dB, and its r3_op1db_in_detector_range row leaves 0.21 dB at ff_cold (a tenth is 0.021 dB). The model bench above shows that the step limit, not reltol, sets the time of a bench like this one, and a larger step moved a gain ratio by several hundredths of a dB there. Checking a larger step against those margins needs fresh old and new runs at all four corners, which were not made. cm_stability took 974 s at tt (its run at 1.32 V beside it). Its tone figures are the difference of two runs with and without a 2.5 mV kick, which a looser reltol would blur, and no ss_cold run was made to check it. Its rows keep wide margins (pwr_cm_decay_tone 0.017 against 0.1 at tt), so it is the next candidate.
+Both are left at reltol 1e-4 with their own step limits (1 ps and 2 ps). The power bench took 1042 s at tt (op1db_dbm 13.044, driver_comp_db 0.302). Its dr2_driver_compression row is still missed at ss_hot (0.574 dB against 0.5), where a tenth of the margin is 0.007 dB, and its r3_op1db_in_detector_range row leaves 0.21 dB at ff_cold (a tenth is 0.021 dB). The model bench above shows that the step limit, not reltol, sets the time of a bench like this one, and a larger step moved a gain ratio by several hundredths of a dB there. Checking a larger step against those margins needs fresh old and new runs at all four corners, which were not made. cm_stability took 974 s at tt (its run at 1.32 V beside it). Its tone figures are the difference of two runs with and without a 2.5 mV kick, which a looser reltol could blur, and no ss_cold run was made to check it. Its rows keep wide margins (pwr_cm_decay_tone 0.017 against 0.1 at tt), so it is the next candidate.
