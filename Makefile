@@ -70,7 +70,7 @@ MIXED := sf_cold_low,sf_hot_low,sf_cold_high,sf_hot_high,fs_cold_low,fs_hot_low,
 crossings: netlist gds
 	@mkdir -p build/crossings
 	@status=0; \
-	for run in sparam:$(CROSSED) bias_step:$(CROSSED) cm_stability:$(CROSSED) \
+	for run in sparam:$(CROSSED) sparam_margin:$(CROSSED) bias_step:$(CROSSED) cm_stability:$(CROSSED) \
 	  detector_step:$(CROSSED),$(MIXED) threshold_settle:$(CROSSED),$(MIXED) \
 	  comparator_decision:$(CROSSED),$(MIXED); do \
 	  bench=$${run%%:*}; log=build/crossings/$$bench.log; \

@@ -19,9 +19,9 @@ Ksec Lsec_p Lsec_n 0.7
 Kps0 Lpri Lsec_p 0.6915
 Kps1 Lpri Lsec_n 0.6915
 
-* tuning
+* tuning; the secondary's capacitor centres the match at 10 GHz on the extracted driver
 Xtune_pri rf vss cap_cmim w=12.839u l=12.839u
-Xtune_sec gp gn cap_cmim w=8.381u l=8.381u
+Xtune_sec gp gn cap_cmim w=7.5u l=7.5u
 
 * gate tap decoupling, damped
 Xtap_c ct tap_m cap_cmim w=31.6u l=31.6u

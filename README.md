@@ -67,11 +67,13 @@ signoff/pending lists everything that is not met or not built, and CI prints it.
 
 ### Signal path
 
-Both stages are differential NMOS pairs at 0.13 um. The driver (class A, 96 um a side) runs at 8.76 mA and the power pair (class AB, 160 um a side) at 7.07 mA quiescent (quiescent bench at tt in the CI run of 2bbae9d, extracted cores). Each pair carries two cross-coupled cap_cmim neutralization capacitors, from the drain of one side to the gate of the other, which cancel the differential part of Cgd. As in "A Two-Stage X-Band 20.7-dBm Power Amplifier in 40-nm CMOS Technology" (Section 2.2), they sit at the minimum of the pair's simulated S12. On the schematic that minimum is at 36 fF for the driver and 59 fF for the power pair. On the drawn cores, which is what the specification's rows are judged on, it is at 47 fF and 77 fF, and both cores carry Cn within 0.2 % of it (neutralization bench at tt, CI run of 2bbae9d; see Layout). The `neutralization` bench prints both optima every run, and its rows hold Cn within 5 % of the extracted one.
+Both stages are differential NMOS pairs at 0.13 um. The driver (class A, 96 um a side) runs at 8.76 mA and the power pair (class AB, 160 um a side) at 7.07 mA quiescent (quiescent bench at tt in the CI run of 2bbae9d, extracted cores). Each pair carries two cross-coupled cap_cmim neutralization capacitors, from the drain of one side to the gate of the other, which cancel the differential part of Cgd. As in "A Two-Stage X-Band 20.7-dBm Power Amplifier in 40-nm CMOS Technology" (Section 2.2), they sit at the minimum of the pair's simulated S12. On the kit's multi-finger card that minimum is at 36 fF for the driver and 59 fF for the power pair, and on the schematic, which has one device a finger but no wiring, at 44.0 fF and 72.5 fF. On the drawn cores, which is what the specification's rows are judged on, it is at 47 fF and 77 fF, and both cores carry Cn within 0.2 % of it (neutralization bench at tt, CI run of 2bbae9d; see Layout). The `neutralization` bench prints both optima every run, and its rows hold Cn within 5 % of the extracted one.
 
 The baluns and the interstage transformer are lumped models of coupled windings (ngspice K elements) with no node shared between primary and secondary, so the drain supply tap never touches the gate bias tap. A tapped winding is two halves coupled at 0.7, as in an interleaved winding. The primary-to-secondary coupling is 0.75. Each winding has 0.5 ohm per nH of series resistance and a parallel resistance that sets its Q to 10 at 10 GHz, and the `winding_q` bench reads those element values back. transformer_inter has no tuning capacitor. The power pair's gate capacitance, which grows with drive, pulls the interstage resonance from about 11 GHz toward 10 GHz and so cancels most of the driver's soft compression (doc/notes/power_stage_common_mode_compression.md).
 
-Two things were added to the windings in the second release. Each power gate has 790 ohm of rppd to its tap in transformer_inter. The worst-case MIM over-neutralizes the pairs at the slow corners, and at 1.32 V the first release was only conditionally stable there (K = 0.50). On the schematic the loss held K near 2.5 there for 0.7 dB of gain, and on the extracted cores with Cn centred on them K is 7.0 and 8.0 at 1.32 V (sparam bench, CI run of 2bbae9d) (doc/notes/interstage_gate_damping.md). Each drain tap is also a node of its own now, reached from the supply bus through its feed line, with a damped cap_cmim trap that brings the winding's common-mode inductance to series resonance at 20 GHz. The drains' even harmonics then return to vss next to the pair instead of through the rail. That cut the 20 GHz ripple on vdd at OP1dB from 84 mV to 13 to 14 mV on the extracted cores (power bench, CI run of 2bbae9d), took the common mode off the driver's drains (which had been the real cause of its compression) and lowered the power pair's peak drain-source voltage (doc/notes/drain_tap_trap.md, doc/notes/driver_compression.md).
+Each power gate has about 306 ohm of rppd to its tap in transformer_inter. The pairs' neutralization cannot be trusted to better than some tens of percent (see Layout), and the power pair's loop goes unstable near 8.5 GHz when it is under-neutralized and near 10.5 GHz when it is over-neutralized. Both edges lie close to the carrier, so only a broadband loss holds them, and this one keeps the amplifier unconditionally stable with both pairs' Cn 10 % over or 15 % under its drawn value at every corner, for about 2.4 dB of gain (`sparam_margin` bench, doc/notes/neutralization_margin.md). The second release had 790 ohm there, which only covered the worst-case MIM at the slow corners at 1.32 V (doc/notes/interstage_gate_damping.md).
+
+The passives were re-centred on the extracted cores in the fourth release. transformer_inter's primary is 0.146 nH a half, which puts the S21 peak at 10.0 GHz at every corner and keeps the interstage above the power pair's small-signal gate capacitance, so its growth with drive does not pull the driver's load off the carrier (doc/notes/passive_centring.md, doc/notes/driver_compression.md). balun_in's secondary capacitor centres the input match at 10 GHz at tt. Each drain tap is a node of its own, reached from the supply bus through its feed line, with a damped cap_cmim trap that brings the winding's common-mode inductance to series resonance at 20 GHz. The drains' even harmonics then return to vss next to the pair instead of through the rail. That cut the 20 GHz ripple on vdd at OP1dB from 84 mV to 13 to 14 mV on the extracted cores (power bench, CI run of 2bbae9d), took the common mode off the driver's drains (which had been the real cause of its compression) and lowered the power pair's peak drain-source voltage (doc/notes/drain_tap_trap.md, doc/notes/driver_compression.md).
 
 ### Bias
 
@@ -85,7 +87,7 @@ driver_core and power_core are drawn by one KLayout script, layout/cores.py, on 
 
 ![power_core layout](doc/img/power_core_layout.png)
 
-Magic extracts every finger as a device of its own, and the kit's model card gives each such device the outer fringe capacitance that it gives a whole multi-finger device once. On the drawn pairs that is about 0.4 fF more gate-drain capacitance a finger, 19 fF a side in the driver and 32 fF in the power pair. We sign off on that extraction, as the specification asks, so Cn is centred on it. The catch is that the kit's multi-finger card, which the schematic uses, then sees both pairs over-neutralized by about a quarter. The two views cannot both be right, and which one silicon follows has to be settled before tape-out (doc/notes/core_isolation_extracted.md, and Open items).
+Magic extracts every finger as a device of its own (w = 2u, ng = 1, pre_layout = 0), and the schematics now describe each pair side the same way, one device a finger with its own mismatch draw, which netgen merges for lvs. The kit's multi-finger card divides the outer fringe by ng, so a device of 48 or 80 fingers would carry the fringe of one finger only. Each extracted finger has 0.39 fF more fringe than that, and pre_layout = 0 takes 0.23 fF of it back through a shorter overlap, so the two descriptions differ by 0.16 fF a finger (7.7 fF a driver side, 13.5 fF a power side), and the extracted wiring adds about a fifth of the shift in Cn. PSP itself scales the fringe with every finger, so we judge the design on the extraction, as the specification asks, and Cn is centred on it. On the multi-finger card the same Cn would over-neutralize the pairs by 29.7 % and 31.1 % at tt (`make device-cgd` and the neutralization bench, doc/notes/device_description.md).
 
 ### Detector
 
@@ -111,7 +113,7 @@ model/hyaxbandpa_model.sv models the amplifier as the input tone times a complex
 
 ### Threshold select and comparator
 
-Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator is a static PMOS preamplifier (gain 4.0 at ss_cold, operating point of the schematic in doc/notes/comparator_wire_load.md) ahead of a PMOS-input StrongARM latch, whose outputs set an SR latch directly. The preamplifier keeps the StrongARM's input level where it integrates fastest and shields the thresholds from kickback. The latch NMOS are 0.3 um long, because the kit's NMOS conducts several times more at that length near threshold than at 0.13 um. cmp_out is high when det_half is above the selected threshold. A kit sg13g2_buf_16 at the clk pin drives the clock route to the comparator, and a 10 um square cap_cmim holds the preamplifier's bias node when a threshold steps. The nets between the self-test blocks and to their pads carry estimated wire loads (design/selftest_wire_load.spice, Metal2 at 0.15 fF/um). doc/notes/comparator_decision_time.md and doc/notes/comparator_wire_load.md record how the decision time was held under 0.5 ns at ss_cold with those loads.
+Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator is a static PMOS preamplifier (gain 4.0 at ss_cold, operating point of the schematic in doc/notes/comparator_wire_load.md) ahead of a PMOS-input StrongARM latch, whose outputs set an SR latch directly. The preamplifier keeps the StrongARM's input level where it integrates fastest and shields the thresholds from kickback. The latch NMOS are 0.3 um long, because the kit's NMOS conducts several times more at that length near threshold than at 0.13 um. cmp_out is high when det_half is above the selected threshold. A kit sg13g2_inv_16 at the clk pin drives the clock route, and the comparator evaluates while that inverted clock is low, so no other stage lies between the pin and the latch. A 10 um square cap_cmim holds the preamplifier's bias node when a threshold steps. The nets between the self-test blocks and to their pads carry estimated wire loads (design/selftest_wire_load.spice, Metal2 at 0.15 fF/um). From the pin the decision takes 0.633 ns at ss_cold and 2.5 mV of overdrive, against the 0.5 ns that the plan sets (comparator_decision bench, schematic). doc/notes/comparator_decision_time.md, comparator_wire_load.md and comparator_clock_pin.md record the attempts.
 
 ## Ports
 
@@ -129,7 +131,7 @@ Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator i
 | det_out | out | about 0.13 to 1.1 V | detector DC output for the tester, through 100 kohm |
 | vth_lo, vth_hi | in | 0.02 to 0.35 V | thresholds on the comparator's scale, a quarter of the detector's inner node |
 | clk | in | 500 MHz | comparator and sequencer clock |
-| cmp_out | out | logic | high when det_out / 4 is above the selected threshold, valid from 0.5 ns after a rising clk edge to the next |
+| cmp_out | out | logic | high when det_out / 4 is above the selected threshold, valid from 0.65 ns after a rising clk edge to the next (0.633 ns measured at ss_cold, 0.5 ns planned) |
 | pass, fail, done | out | logic | self-test result, held until the next start or reset |
 
 Inside the IP the sequencer drives the stage enables en_drv and en_pwr and the threshold select th_sel (low selects vth_lo), which are the analog top cell's own ports (design/hyaxbandpa.spice).
@@ -154,6 +156,7 @@ make check          # netlists, layouts, the measurement tests, signoff run on e
 make flow           # the sequencer through the OpenROAD flow alone
 make model-records  # dense AM/AM, AM/PM and detector curves from the model over supply and temperature (not in CI)
 make crossings      # each block's shortest bench at the crossings of process, supply, temperature and passives (not in CI)
+make device-cgd     # gate-drain capacitance of one pair side in each of the kit's device descriptions (not in CI)
 make plots RUN=...  # the datasheet's curves from the last signoff run
 ```
 

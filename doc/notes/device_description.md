@@ -64,3 +64,5 @@ The schematic has no wiring, so it still differs from the extraction by the 2.0 
 | K and mu, ff_cold | 25.6 and 1.019 | 13.0 and 1.018 |
 
 The Cn errors come from the neutralization bench (`signoff sim signoff/hyaxbandpa.toml neutralization`), and the last row of them is the bench's drv_cn_over_multifinger_pct and pwr_cn_over_multifinger_pct, which compare Cn with the optimum of the bench's own pair copies on the multi-finger card. K and mu come from `signoff sim signoff/hyaxbandpa.toml sparam`, with `--schematic` for the schematic. The schematic was unstable at tt on the multi-finger card (K = -1.33 near 13.9 GHz, core_isolation_extracted.md) and is now stable there. At ss_cold and 1.32 V, where the worst-case MIM adds about 10 % to Cn, it is still not. In a scratch copy the schematic's netlists got the extracted wiring as four capacitors a core (3.0 fF from each drain to its own gate and 0.9 fF to the other, 4.9 fF and 1.4 fF in the power pair). The neutralization bench then read -5.16 fF and -8.65 fF of residual at ss_cold and 1.32 V, against -5.26 fF and -8.58 fF on the extraction, and the sparam bench gave K = 2.23 and mu = 1.013 there. The wiring between drains and gates therefore accounts for the instability of the schematic there, and the rest of the extraction gives the extracted view its larger margin (K = 7.03). The wiring cannot go into the core schematics, because lvs refuses ideal capacitors.
+
+With the power gate damping of neutralization_margin.md (350 ohm a side) and the passives re-centred on the extraction (passive_centring.md), the schematic view is stable at every locked corner and at 1.32 V. `signoff sim signoff/hyaxbandpa.toml sparam --schematic` gives the least K as 6.07 at ss_cold, 7.25 at ss_hot, 106 at tt and 65.0 at ff_cold, and 1.42 at ss_cold and 2.34 at ss_hot at 1.32 V, with mu at least 1.013. Its S21 at 10 GHz is 10.6 dB at ss_hot, below the specification's 12 dB, because the passives are now centred on the extraction's larger capacitances and the schematic resonates higher. The schematic also fails the over case of the sparam_margin testbench at ss_cold (K -0.82), since it already sits about 17 % over its own optimum there. Both figures belong to a view that lacks the wiring, and the rows are judged on the extraction.

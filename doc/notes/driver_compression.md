@@ -24,4 +24,18 @@ With both cores drawn and Cn centred on their extraction, the driver's compressi
 5. transformer_inter's secondary inductance 0.85 times (Q and loss kept): 0.608 dB, OP1dB 11.83 dBm, S21 at ss_hot 16.40 dB.
 6. The secondary 0.75 times: 0.593 dB, OP1dB 11.83 dBm, S21 at ss_hot 14.75 dB.
 
-Tuning the secondary up alone makes it worse, so the row stays open (signoff/pending). The next attempt is to retune both windings together with the trap, which moves the trap's resonance as well.
+Tuning the secondary up alone makes it worse.
+
+## After the power gate damping
+
+The power gates' damping to their tap went from 790 to 306 ohm for the neutralization margin (neutralization_margin.md), and the passives were re-centred on the extracted cores (passive_centring.md). Each attempt below is the power bench at ss_hot on the extracted cores, with the damping in place, in scratch copies of the tree.
+
+7. Damping alone: 0.556 dB, OP1dB 11.88 dBm.
+8. balun_in's secondary capacitor at 7.5 um, which centres the input match: 0.550 dB.
+9. As 8, with both windings of transformer_inter 0.95 times: 0.562 dB, S21 peak at 10.0 GHz at tt.
+10. As 8, with the primary 0.8 times: 0.502 dB, S21 at ss_hot 14.19 dB.
+11. As 10, with the secondary 1.1 times: 0.468 dB, S21 at ss_hot 13.81 dB, but the S21 peak back at 9.7 to 9.8 GHz.
+12. As 8, with the primary 0.65 times: 0.429 dB, OP1dB 11.93 dBm, S21 at ss_hot 13.26 dB, S21 peak at 10.0 GHz at every corner.
+13. As 12, with the 2f0 trap retuned to 20 GHz for the smaller primary (3.1 pF): 0.416 dB, OP1dB 11.95 dBm, PAE 27.6 %.
+
+Our reading, not separated by a run, is that a smaller primary raises the interstage's resonance with the driver's drain capacitance, so the power pair's gate capacitance, which grows with drive, pulls the driver's load toward the carrier instead of away from it. The damping lowers the interstage's Q, which makes the load less sensitive to that shift. Design 13 is the one kept.
