@@ -71,7 +71,7 @@ Both stages are differential NMOS pairs at 0.13 um. The driver (class A, 96 um a
 
 The baluns and the interstage transformer are lumped models of coupled windings (ngspice K elements) with no node shared between primary and secondary, so the drain supply tap never touches the gate bias tap. A tapped winding is two halves coupled at 0.7, as in an interleaved winding. The primary-to-secondary coupling is 0.75. Each winding has 0.5 ohm per nH of series resistance and a parallel resistance that sets its Q to 10 at 10 GHz, and the `winding_q` bench reads those element values back. transformer_inter has no tuning capacitor. The power pair's gate capacitance, which grows with drive, pulls the interstage resonance from about 11 GHz toward 10 GHz and so cancels most of the driver's soft compression (doc/notes/power_stage_common_mode_compression.md).
 
-Each power gate has about 306 ohm of rppd to its tap in transformer_inter. The pairs' neutralization cannot be trusted to better than some tens of percent (see Layout), and the power pair's loop goes unstable near 8.5 GHz when it is under-neutralized and near 10.5 GHz when it is over-neutralized. Both edges lie close to the carrier, so only a broadband loss holds them, and this one keeps the amplifier unconditionally stable with both pairs' Cn 10 % over or 15 % under its drawn value at every corner, for about 2.4 dB of gain (`sparam_margin` bench, doc/notes/neutralization_margin.md). The second release had 790 ohm there, which only covered the worst-case MIM at the slow corners at 1.32 V (doc/notes/interstage_gate_damping.md).
+Each power gate has about 350 ohm of rppd to its tap in transformer_inter. The pairs' neutralization cannot be trusted to better than some tens of percent (see Layout), and the power pair's loop goes unstable near 8.5 GHz when it is under-neutralized and near 10.5 GHz when it is over-neutralized. Both edges lie close to the carrier, so only a broadband loss holds them, and this one keeps the amplifier unconditionally stable with both pairs' Cn 10 % over or 15 % under its drawn value at every corner and at 1.32 V at the slow corners, for about 2 dB of gain (`sparam_margin` bench, doc/notes/neutralization_margin.md). The second release had 790 ohm there, which only covered the worst-case MIM at the slow corners at 1.32 V (doc/notes/interstage_gate_damping.md).
 
 The passives were re-centred on the extracted cores in the fourth release. transformer_inter's primary is 0.146 nH a half, which puts the S21 peak at 10.0 GHz at every corner and keeps the interstage above the power pair's small-signal gate capacitance, so its growth with drive does not pull the driver's load off the carrier (doc/notes/passive_centring.md, doc/notes/driver_compression.md). balun_in's secondary capacitor centres the input match at 10 GHz at tt. Each drain tap is a node of its own, reached from the supply bus through its feed line, with a damped cap_cmim trap that brings the winding's common-mode inductance to series resonance at 20 GHz. The drains' even harmonics then return to vss next to the pair instead of through the rail. That cut the 20 GHz ripple on vdd at OP1dB from 84 mV to 13 to 14 mV on the extracted cores (power bench, CI run of 2bbae9d), took the common mode off the driver's drains (which had been the real cause of its compression) and lowered the power pair's peak drain-source voltage (doc/notes/drain_tap_trap.md, doc/notes/driver_compression.md).
 

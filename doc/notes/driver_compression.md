@@ -28,7 +28,7 @@ Tuning the secondary up alone makes it worse.
 
 ## After the power gate damping
 
-The power gates' damping to their tap went from 790 to 306 ohm for the neutralization margin (neutralization_margin.md), and the passives were re-centred on the extracted cores (passive_centring.md). Each attempt below is the power bench at ss_hot on the extracted cores, with the damping in place, in scratch copies of the tree.
+The power gates' damping to their tap went from 790 ohm to about 300 ohm for the neutralization margin (neutralization_margin.md), and the passives were re-centred on the extracted cores (passive_centring.md). Each attempt below is the power bench at ss_hot on the extracted cores, in scratch copies of the tree, with 306 ohm of damping unless it says otherwise.
 
 7. Damping alone: 0.556 dB, OP1dB 11.88 dBm.
 8. balun_in's secondary capacitor at 7.5 um, which centres the input match: 0.550 dB.
@@ -37,5 +37,6 @@ The power gates' damping to their tap went from 790 to 306 ohm for the neutraliz
 11. As 10, with the secondary 1.1 times: 0.468 dB, S21 at ss_hot 13.81 dB, but the S21 peak back at 9.7 to 9.8 GHz.
 12. As 8, with the primary 0.65 times: 0.429 dB, OP1dB 11.93 dBm, S21 at ss_hot 13.26 dB, S21 peak at 10.0 GHz at every corner.
 13. As 12, with the 2f0 trap retuned to 20 GHz for the smaller primary (3.1 pF): 0.416 dB, OP1dB 11.95 dBm, PAE 27.6 %.
+14. As 13, with 350 ohm of damping: 0.435 dB, OP1dB 11.94 dBm. With 400 ohm: 0.450 dB.
 
-Our reading, not separated by a run, is that a smaller primary raises the interstage's resonance with the driver's drain capacitance, so the power pair's gate capacitance, which grows with drive, pulls the driver's load toward the carrier instead of away from it. The damping lowers the interstage's Q, which makes the load less sensitive to that shift. Design 13 is the one kept.
+Our reading, not separated by a run, is that a smaller primary raises the interstage's resonance with the driver's drain capacitance, so the power pair's gate capacitance, which grows with drive, pulls the driver's load toward the carrier instead of away from it. The damping lowers the interstage's Q, which makes the load less sensitive to that shift. Design 14 is the one kept, because 306 ohm missed the S21 row at the ss_bcs_hot_low crossing (neutralization_margin.md). The other corners of design 13, before the damping went to 350 ohm, read 0.146 dB at ss_cold and -0.25 dB (a slight expansion) at ff_cold, and design 12 read 0.052 dB at tt.

@@ -48,4 +48,4 @@ With 350 ohm and the re-centred passives, on the extracted cores (`signoff sim s
 
 mu stays near 1.013 in every case, as it does in the plain sparam testbench. Its least value lies where the lossless baluns make the amplifier nearly reactive, not at the loop frequencies, and it does not move with Cn.
 
-The schematic view, with the fingers now described as drawn, is stable with the damping at the slow corners at 1.32 V as well, where it read K = -0.35 with the old damping (device_description.md). With 306 ohm it gave K 2.05 at ss_cold and 3.07 at ss_hot there (`sparam --schematic`); the run with 350 ohm is in the table of device_description.md.
+The schematic view, with the fingers now described as drawn, is stable with the damping at the slow corners at 1.32 V as well, where it read K = -0.35 with the old damping (device_description.md). With 350 ohm it gives K 1.42 at ss_cold and 2.34 at ss_hot there (`sparam --schematic`), and device_description.md has the rest.
