@@ -161,3 +161,18 @@ dr7_wrong_decisions (0) is met at all twelve. dr7_decision_time is set at ss_col
 | r7_k_min_high_supply, r7_mu_min_high_supply (schematic cores, pass before) | above 1 | K from -1.84 to 0.884 and mu from -0.023 to 0.992 at all four crossings |
 | s11_band (stretch) | below -10 dB | -8.38 to -3.47 at every crossing |
 | r8_driver_cm_high_supply, r8_power_cm_high_supply | at most 0.1 | not run, the pass was stopped |
+
+## Fourth release
+
+The power gate damping, the re-centred passives and the comparator's clock driver changed the amplifier and the comparator. sparam and the new sparam_margin testbench ran again at the four crossings on commit 4b9c32b (`signoff sim crossings/hyaxbandpa.toml BENCH --corner ... --samples 0`, extracted cores):
+
+| Crossing | s21_db_10g | k_min | mu_min | s11_max_db | K over, under | mu over, under |
+|---|---|---|---|---|---|---|
+| ss_cold_high | 18.11 | 19.1 | 1.0125 | -7.46 | 2.15, 130 | 1.0125, 1.0126 |
+| ff_hot_low | 14.49 | 40.9 | 1.0179 | -7.80 | 731, 6.86 | 1.0178, 1.0180 |
+| ff_wcs_cold_high | 19.44 | 26.1 | 1.0125 | -6.93 | 2.56, 63.7 | 1.0125, 1.0126 |
+| ss_bcs_hot_low | 12.42 | 75.6 | 1.0179 | -7.24 | 10414, 10.9 | 1.0178, 1.0179 |
+
+Every row of the two testbenches is met at the crossings, including their runs at 1.32 V, except the stretch row s11_band. ss_bcs_hot_low is the closest to the S21 row. With 306 ohm of damping it read 11.94 dB there, which set the damping at 350 ohm (neutralization_margin.md).
+
+The comparator_decision testbench, timed from the clk pin with the new clock driver, ran at all twelve crossings in a scratch configuration with the same netlist: no wrong decision, and 0.593 ns at ss_bcs_hot_low as the slowest (comparator_clock_pin.md). bias_step, cm_stability, detector_step and threshold_settle were not run again at the crossings in this release.
