@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had only the
 specification, the plan and the locked limits, and who worked concrete cases
 through it by hand. A second review of the plan added cases R1 to R6, and a
 review of the first release, with its sign-off repeated at crossings of the
-specification's ranges, added R7 to R12. Each
+specification's ranges, added R7 to R12, and a review of the third release
+added R13 to R17. Each
 finding below gives the failing case, its severity, the fix that the design
 now carries and the bench or row that covers it. Bench and row names are those
 of ``signoff/hyaxbandpa.toml``. A figure given for the extracted cores
@@ -43,9 +44,9 @@ names its own source.
      - ``power`` prints ``pinter_dbm`` and ``driver_comp_db``; rows
        ``dr2_driver_compression`` and ``op1db``. The driver's compression
        stood above 0.5 dB at ss_cold and ff_cold until the 2f0 traps of R8
-       took the common mode off its drains. On the extracted cores it is
-       0.57 dB at ss_hot, which signoff/pending lists
-       (doc/notes/driver_compression.md).
+       took the common mode off its drains. On the extracted cores it was
+       0.57 dB at ss_hot until the passives were re-centred on them (R16,
+       doc/notes/driver_compression.md).
    * - DR3
      - The mirror's diode device sits near 0.55 V of drain voltage while the
        pair sits at vdd. DIBL lowers the pair's threshold by about 33 mV and it
@@ -201,7 +202,8 @@ names its own source.
        which held K near 2.5 there on the schematic for 0.7 dB of gain
        (doc/notes/interstage_gate_damping.md). Cn is re-centred on the
        extracted cores (doc/notes/core_isolation_extracted.md), where K is
-       7.0 and 8.0 at 1.32 V at the slow corners.
+       7.0 and 8.0 at 1.32 V at the slow corners. Since R13 the damping is
+       about 350 ohm a side.
      - rows ``r7_k_min_high_supply`` and ``r7_mu_min_high_supply``
        (``sparam`` at 1.32 V at ss_hot and ss_cold); ``make crossings``
        (doc/notes/crossings.md).
@@ -261,3 +263,66 @@ names its own source.
        1.2 V before it runs, as a tester would.
      - ``top`` (a command bench); rows ``r1_cmp_low`` and ``r1_cmp_high`` at
        every corner.
+   * - R13
+     - The amplifier is stable only while Cn stays within 0.875 to 1.05 of
+       its drawn value on the extracted cores, and the kit's device
+       descriptions of the same fingers disagree by more than that. The power
+       pair's loop fails under-neutralized near 8.5 GHz and over-neutralized
+       near 10.5 GHz. As landed in the third release, Cn 10 % over gave
+       K = 0.096 at ss_cold and 1.32 V, and 15 % under K = 0.446 at ff_cold.
+     - critical
+     - The rppd from each power gate to its tap is about 350 ohm instead of
+       790 ohm, a broadband loss that holds both edges for about 2 dB of
+       gain. doc/notes/device_description.md settles the description: the
+       design is judged on the extraction, whose per-finger devices follow
+       PSP's own scaling, and the schematics now describe each finger as
+       drawn, which makes the schematic view stable at every corner.
+     - ``sparam_margin`` adds crossed capacitors of +0.10 and -0.15 times
+       each pair's Cn around the extracted cores; rows ``r13_*`` at every
+       corner and at 1.32 V at the slow corners (least K 2.15, over case at
+       ss_cold and 1.32 V). ``make device-cgd`` measures Cgd in each
+       description.
+   * - R14
+     - The comparator's decision time was measured from the output of the
+       clock buffer inside the IP. From the clk pin it is 0.650 ns at ss_cold
+       and 2.5 mV of overdrive, against 0.5 ns.
+     - major
+     - The testbench times the decision from the pin. A kit inverter at the
+       pin now drives the comparator's clkb directly, which gives 0.633 ns.
+       Three attempts did not close 0.5 ns, so the row stays open and the
+       port table states the measured time.
+     - ``comparator_decision``, row ``dr7_decision_time`` (in
+       signoff/pending); doc/notes/comparator_clock_pin.md.
+   * - R15
+     - CI took 56 to 97 minutes on 8 cores, set by the twelve whole-circuit
+       self-test decks at reltol = 1e-4 and a 1 ps step.
+     - major
+     - The self-test decks run at reltol = 1e-3 with a 5 ps step, and the
+       railed run at 20 ps, where every judged figure moves by less than a
+       tenth of its margin. The model, power and cm_stability testbenches
+       keep their settings, because a looser one moved their figures too
+       far or was not checked (doc/notes/solver_settings.md).
+     - .ci/run prints its wall time against 1800 s; the README gives the
+       time of the last run.
+   * - R16
+     - The passives were tuned on the schematic, so on the extracted cores
+       the S21 peak sat near 9.6 GHz and the input match near 9.5 GHz. S11
+       was -3.6 to -7.5 dB over the band and the driver compressed by
+       0.57 dB at ss_hot.
+     - minor
+     - transformer_inter's primary is 0.65 times its old inductance, with
+       its 2f0 trap retuned, and balun_in's secondary capacitor centres the
+       match. S21 now peaks at 10.0 GHz at every corner.
+     - ``power``, row ``dr2_driver_compression``; ``sparam``, stretch row
+       ``s11_band`` (met at tt only, three attempts in
+       doc/notes/passive_centring.md).
+   * - R17
+     - Two explanations in the documents were off the measured figures: the
+       over-neutralization on the multi-finger card is 29.7 % and 31.1 %,
+       and the device part of the shift is 0.16 fF a finger, with the
+       wiring about a fifth.
+     - minor
+     - The README and doc/notes/core_isolation_extracted.md give the
+       measured figures.
+     - ``neutralization`` prints the over-neutralization on the
+       multi-finger card; ``make device-cgd``.
