@@ -10,8 +10,8 @@ added R13 to R17. Each
 finding below gives the failing case, its severity, the fix that the design
 now carries and the bench or row that covers it. Bench and row names are those
 of ``signoff/hyaxbandpa.toml``. A figure given for the extracted cores
-comes from the ``.ci/run`` of commit 2bbae9d, and a figure on the schematic
-names its own source.
+comes from the ``.ci/run`` of commit 2bbae9d for DR1 to R12 and of commit
+4b9c32b for R13 to R17, and a figure on the schematic names its own source.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ names its own source.
        stood above 0.5 dB at ss_cold and ff_cold until the 2f0 traps of R8
        took the common mode off its drains. On the extracted cores it was
        0.57 dB at ss_hot until the passives were re-centred on them (R16,
-       doc/notes/driver_compression.md).
+       doc/notes/driver_compression.md), and is now 0.43 dB there.
    * - DR3
      - The mirror's diode device sits near 0.55 V of drain voltage while the
        pair sits at vdd. DIBL lowers the pair's threshold by about 33 mV and it

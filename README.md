@@ -2,7 +2,7 @@
 
 hyaxbandpa is the 10 GHz transmit power amplifier of a wearable Doppler radar, designed at transistor level on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rppd) and run from a single 1.2 V rail (1.08 to 1.32 V, -20 to 85 C). A single-ended 50 ohm input is split by an input balun, amplified by two capacitively neutralized differential common-source stages, and recombined by an output balun into a 50 ohm load. A square-law detector on the output gives the production tester a DC level, and a clocked comparator checks that level against one of two tester thresholds, so that output power can be screened without an RF probe.
 
-This is the third release, which completes the specification. Both neutralized cores are drawn in KLayout and extracted, and every binding row is simulated with the extracted cores in place, at the typical, slow and fast corners. The detector, the threshold selector and the comparator stay schematics with estimated wire loads. A self-test sequencer in SystemVerilog runs the tester's window check. It has its own self-checking testbench and reset test in Icarus, goes through the kit's stock OpenROAD flow, and runs inside the whole-circuit ngspice run at every corner through d_cosim. A real-number SystemVerilog model of the amplifier and its detector, with tables made at each corner from transistor runs, serves chip-level simulation. doc/datasheet.md is the datasheet.
+This is the fourth release. The specification was completed in the third, and every binding row is simulated with both neutralized cores drawn in KLayout and extracted, at the typical, slow and fast corners. This release gives the amplifier margin against its neutralization being wrong (Cn 10 % over or 15 % under), settles which device description the design is judged on and makes the schematics describe the pairs finger by finger as drawn, re-centres the lumped passives on the extracted cores, times the comparator from its clk pin, and cuts CI's time. The detector, the threshold selector and the comparator stay schematics with estimated wire loads. A self-test sequencer in SystemVerilog runs the tester's window check. It has its own self-checking testbench and reset test in Icarus, goes through the kit's stock OpenROAD flow, and runs inside the whole-circuit ngspice run at every corner through d_cosim. A real-number SystemVerilog model of the amplifier and its detector, with tables made at each corner from transistor runs, serves chip-level simulation. doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -20,28 +20,31 @@ rf_in --> [1:2, Q 10] --> [class A pair, Cn] --> [2:2, Q 10] ------> [class AB p
 
 ## Results
 
-One `.ci/run` of commit 2bbae9d in a fresh clone, with an empty HOME, on 8 cores, ended SIGNOFF OPEN with exit 0 in 5706 s. driver_core and power_core each end SIGNOFF PASS on their own configurations (DRC, LVS, extraction and the isolation of the pair alone). In that run both cores are simulated as Magic extracts their layouts (capacitance only), the detector, threshold_select, comparator and the kit's standard cells as schematics, and the sequencer as RTL in Icarus. The sign-off table labels the top level's netlist "schematic", but its cells.spice carries both cores as extracted by Magic. doc/datasheet.md gives every row at every corner. The table below gives the worst corner of the main rows from the same run.
+One `.ci/run` of commit 4b9c32b in a fresh clone, with an empty HOME, on 8 cores, ended SIGNOFF OPEN with exit 0 in 3475 s. driver_core and power_core each end SIGNOFF PASS on their own configurations (DRC, LVS, extraction and the isolation of the pair alone). In that run both cores are simulated as Magic extracts them (capacitance only), the detector, threshold_select, comparator and the kit's standard cells as schematics, and the sequencer as RTL in Icarus. The sign-off table labels the top level's netlist "schematic", but its cells.spice carries both cores as extracted by Magic. doc/datasheet.md gives every row at every corner. The table below gives the worst corner of the main rows from the same run.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| S21 at 10 GHz (dB) | at least 12 | 16.73 | ss_hot |
-| S21 at 10 GHz, 30 mismatch samples (dB) | at least 11 | 16.34 | ss_hot |
-| Rollett K and mu, least from 1 to 30 GHz | above 1 | 13.0 and 1.012 | ff_cold, ss_hot |
-| OP1dB (dBm) | at least 8 | 11.86 | ss_hot |
-| PAE at OP1dB (%) | at least 10 | 31.6 | ss_hot |
+| S21 at 10 GHz (dB) | at least 12 | 13.74 | ss_hot |
+| S21 at 10 GHz, 30 mismatch samples (dB) | at least 11 | 13.34 | ss_hot |
+| Rollett K and mu, least from 1 to 30 GHz | above 1 | 33.7 and 1.0125 | ff_cold, ss_cold |
+| K and mu with Cn 10 % over, and at 1.32 V | above 1 | 5.65 and 2.15, mu 1.0125 | ss_cold |
+| K and mu with Cn 15 % under | above 1 | 3.59 and 1.0126 | ff_cold, ss_hot |
+| OP1dB (dBm) | at least 8 | 11.94 | ss_hot |
+| PAE at OP1dB (%) | at least 10 | 28.2 | ss_hot |
 | Quiescent supply power (mW) | at most 25 | 22.2 | tt |
 | Detector reading error after the trim (dB) | at most 2 | 1.23 | ff_cold |
-| Whole circuit, 0 dBm tone, output power (dBm) | at least 8 | 12.77 | ss_hot |
+| Whole circuit, 0 dBm tone, output power (dBm) | at least 8 | 11.94 | ss_hot |
 | Self-test pass, fail, done: tester's window / window wholly above the output / wholly below it | 1, 0, 1 / 0, 1, 1 / 0, 1, 1 | as the limit | all four |
-| Model gain against transistors (dB) | at most 0.5 | 0.163 | ff_cold |
+| Model gain against transistors (dB) | at most 0.5 | 0.140 | ss_hot |
 | Sequencer: logic failures, unknown outputs after reset, flow violations | 0 | 0, 0, 0 | |
 | Sequencer: worst setup and hold slack (ns) | at least 0 | 0.289, 0.031 | slow, fast |
-| Driver's own compression at OP1dB (dB) | at most 0.5 | 0.574, missed | ss_hot |
-| S11 from 9.5 to 10.5 GHz (dB), stretch | at most -10 | -3.59, missed | ss_cold |
+| Driver's own compression at OP1dB (dB) | at most 0.5 | 0.435 | ss_hot |
+| Comparator decision from the clk pin, 2.5 mV overdrive (ns) | at most 0.5 | 0.633, missed | ss_cold |
+| S11 from 9.5 to 10.5 GHz (dB), stretch | at most -10 | -7.16, missed (tt -10.53) | ss_cold |
 
-All four planted faults were caught in that run (777 s). driver_cn_uncrossed fails k_min (K = -14.1 at tt), detector_feedback_open fails detector_step_response (a step of 0.46 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.8 mW against 25, and its run prints the model's small-signal gain moved from 19.57 to 22.55 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
+All four planted faults were caught in that run (566 s). driver_cn_uncrossed fails k_min (K = 0.74 at ss_cold, where the damping now holds the uncrossed driver closer to stability than before), detector_feedback_open fails detector_step_response (a step of 0.46 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.8 mW against 25, and its run prints the model's small-signal gain moved from 16.43 to 19.60 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
 
-The S21 peak lies near 9.6 GHz on the extracted cores, because their gate capacitance pulls the interstage down from the 11 GHz it was tuned to on the schematic. The input match has moved with it, to a minimum near 9.5 GHz. The power pair's peak drain-source voltage (2.76 V at ff_cold over the sweep) is above the 1.5 V that the kit's model card gives for sg13_lv at every corner. It is the main reliability risk of the amplifier, and it is reported, not limited, as the specification asks.
+S21 now peaks at 10.0 GHz at every corner, and the input match is centred at 10 GHz at tt. The power pair's peak drain-source voltage (2.72 V at ff_cold over the sweep) is above the 1.5 V that the kit's model card gives for sg13_lv at every corner. It is the main reliability risk of the amplifier, and it is reported, not limited, as the specification asks.
 
 ![S-parameters at the four corners](doc/img/sparam.png)
 
@@ -49,19 +52,41 @@ The S21 peak lies near 9.6 GHz on the extracted cores, because their gate capaci
 
 The plots are drawn by doc/plots.py (`make plots RUN="..."`) from the same run, and the datasheet shows the rest (stability, AM/PM and the detector's error).
 
+Each bench's time in that run, one run a corner with eight sharing the cores, in minutes:
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | Other runs |
+|---|---|---|---|---|---|
+| top (trim search, railed run and self-test) | 9.8 | 9.2 | 17.0 | 11.1 | |
+| selftest_below | 10.6 | 8.9 | 10.2 | 10.7 | |
+| selftest_above | 10.0 | 8.2 | 10.1 | 9.1 | |
+| model | 10.2 | 10.6 | 15.1 | 11.0 | |
+| power | 16.9 | 14.6 | 23.1 | 16.4 | |
+| cm_stability | 15.2 | 12.8 | 22.7 | 16.1 | 15.0 at ss_cold, 1.32 V |
+| detector | 3.5 | 3.7 | | 3.6 | |
+| bias_step | 2.6 | 2.4 | 2.5 | 2.3 | |
+| quiescent | 1.3 | 1.0 | 1.2 | 1.6 | |
+| neutralization | 1.3 | | | | |
+| flow | 1.8 | | | | |
+| sparam_margin (new) | 0.1 | 0.1 | 0.2 | 0.1 | 0.1 each at 1.32 V |
+| sparam, comparator_decision, threshold_settle, detector_step, winding_q, logic | 0.3 or less | | | | |
+| sparam, 30 mismatch samples at ss_hot and 30 at ss_cold | | | | | 3.6 in all |
+| detector_mismatch, 30 samples at tt | | | | | 7.5 in all |
+
+`make main` runs the top bench at tt alone. In the run above it took 9.8 minutes with the cores shared.
+
 ### Open items
 
 signoff/pending lists everything that is not met or not built, and CI prints it. In this release:
 
-- The driver's own compression at OP1dB is 0.574 dB at ss_hot on the extracted cores, against 0.5 dB. Six attempts are recorded in doc/notes/driver_compression.md. OP1dB itself holds 11.86 dBm there.
-- Every block's shortest testbench holds its rows at the crossings of `make crossings` (doc/notes/crossings.md). The last runs, cm_stability at 1.32 V at the four crossings, were made on commit 2bbae9d with the extracted cores. Those crossings are run by hand, outside CI, and most of them on earlier commits, so they should be run again after any change to the cores or the windings.
-- Cn is centred on Magic's extraction, where every finger of a pair is a device of its own. The kit's multi-finger model card, which the schematic uses, gives about 0.4 fF less gate-drain capacitance a finger, so on the schematic the same Cn over-neutralizes both pairs by about 30 % and the amplifier is unstable (K = -1.33 near 13.9 GHz at tt, `signoff sim ... sparam --schematic`). Only one of the two views can be right, and which one silicon follows must be settled, for example on a test structure, before tape-out. doc/notes/core_isolation_extracted.md gives the figures.
-- The input match misses the S11 stretch row at every corner (-3.6 to -7.5 dB), because balun_in was tuned on the schematic.
-- OP1dB at ff_cold is 13.79 dBm, close to the 14 dBm up to which the detector is judged (row r3_op1db_in_detector_range).
+- The comparator's decision takes 0.633 ns from the clk pin at ss_cold and 2.5 mV of overdrive, against the 0.5 ns that the plan sets (row dr7_decision_time, in signoff/pending). It used to be timed from the clock buffer's output inside the IP. Three attempts are recorded in doc/notes/comparator_clock_pin.md, and the port table states the measured time. Closing it needs a latch that decides in about 0.4 ns from a sharp clock edge at 1.08 V and -20 C. The real-number model still decides 0.5 ns after the edge.
+- The input match meets the S11 stretch row at tt only (-10.53 dB). The MIM spread moves its centre by about 3 %, so the other corners reach -7.2 to -8.1 dB. Three attempts are recorded in doc/notes/passive_centring.md.
+- We judge the design on Magic's extraction, whose per-finger devices follow PSP's own scaling (doc/notes/device_description.md). Whether silicon does is not settled. On the kit's multi-finger card the pairs would be about 30 % over-neutralized, which is beyond the 10 % that the margin rows cover, and if the kit's pre_layout = 1 allowance holds beyond Magic's wiring they would be up to about 19 % under-neutralized, a little beyond the 15 % covered. A test structure with both pairs' fingers should settle it before tape-out. The schematic view, which has no wiring, is stable at every corner and at 1.32 V, but its S21 at ss_hot is 10.6 dB, because the passives are centred on the extraction.
+- OP1dB at ff_cold is 13.89 dBm, close to the 14 dBm up to which the detector is judged (row r3_op1db_in_detector_range).
+- Every block's shortest testbench holds its rows at the crossings of `make crossings` (doc/notes/crossings.md), except dr7_decision_time, which is open at ss_cold already and reads up to 0.593 ns at the crossings. In this release sparam and sparam_margin ran again at the four crossings on 4b9c32b, and comparator_decision at all twelve in a scratch configuration. bias_step, cm_stability, detector_step and threshold_settle were last run at the crossings on earlier commits. The closest row is S21 at ss_bcs_hot_low (12.42 dB).
 - The comparator is specified at 2.5 mV of overdrive, and at 2.0 mV it makes wrong decisions at several corners (doc/notes/comparator_wire_load.md). The headroom row for vth_hi covers it with 20 mV.
 - The detector device is 1 um long and is simulated with the quasi-static model. A scratch comparison with the non-quasi-static model showed 4 to 14 % more rectification, rising with temperature (doc/notes/detector_quasi_static_model.md).
 - The model holds the gain flat above its last table point (4.5 dBm in) and leaves out the bias settling after an enable (doc/notes/model.md, doc/notes/model_records.md).
-- CI took 5706 s (95 minutes) on 8 cores in the run above, about three times the 30-minute aim. The twelve whole-circuit self-test decks (three windows at four corners) set that time. With eight runs sharing the cores, one deck took 20 to 25 minutes at tt, ss_hot and ff_cold and 36 to 39 minutes at ss_cold, which is inside the bench limit of 60 minutes only because the configuration's patience of 2 doubles the default 30. On a machine with fewer cores CI would take correspondingly longer.
+- CI took 3475 s on 8 cores in the run above, against the 30-minute aim, so it is 28 minutes over. The benches took 2865 s and the planted faults, which signoff runs one after another, 566 s. The benches keep every row at its corners and add up to about 370 run-minutes. The twelve self-test decks now run at reltol = 1e-3 with 5 ps steps (doc/notes/solver_settings.md) and take 8 to 17 minutes each instead of 20 to 39. Most of the rest is the power bench (15 to 23 minutes a corner), cm_stability (13 to 23 minutes a run, five runs) and the model bench (10 to 15 minutes a corner, and once more at tt for the power_mirror_ratio fault). Their settings stay, because a looser step moved the model's gain error by most of a tenth of its margin, and dr2_driver_compression and r3_op1db_in_detector_range leave the power bench almost no room (doc/notes/solver_settings.md). cm_stability is the next candidate. On a machine with fewer cores CI takes correspondingly longer.
 
 ## Design
 

@@ -13,7 +13,7 @@ rf_in --> [1:2, Q 10] --> [class A pair, Cn] --> [2:2, Q 10] ------> [class AB p
   clk --------------> pass, fail, done <-- cmp_out <-- comparator <--------------------------------+
 ```
 
-The two cores (driver_core and power_core) are drawn and extracted. The baluns and the interstage transformer are lumped models of coupled windings with a Q of 10, outside the drawn cores. The detector, threshold_select and comparator are schematics with estimated wire loads, and the sequencer is synthesisable SystemVerilog that goes through the kit's stock OpenROAD flow.
+The two cores (driver_core and power_core) are drawn and extracted, and their schematics describe each pair finger by finger as drawn. The baluns and the interstage transformer are lumped models of coupled windings with a Q of 10, outside the drawn cores. The detector, threshold_select and comparator are schematics with estimated wire loads, and the sequencer is synthesisable SystemVerilog that goes through the kit's stock OpenROAD flow.
 
 ## Ports
 
@@ -31,7 +31,7 @@ The two cores (driver_core and power_core) are drawn and extracted. The baluns a
 | det_trim | in | 0 to vdd | static detector gain trim |
 | vth_lo, vth_hi | in | 0.02 to 0.35 V | window thresholds on the comparator's scale (a quarter of the detector's inner node) |
 | det_out | out | about 0.13 to 1.1 V | detector output for the tester, through 100 kohm |
-| cmp_out | out | logic | high when det_half is above the selected threshold, valid from 0.5 ns after a rising clk edge to the next |
+| cmp_out | out | logic | high when det_half is above the selected threshold, valid from 0.65 ns after a rising clk edge to the next (0.633 ns measured at ss_cold, 0.5 ns planned) |
 | pass, fail, done | out | logic | self-test result, held until the next start or reset |
 
 Inside the IP the sequencer drives en_drv, en_pwr and th_sel. With test_mode low both enables follow tx_on through a plain multiplexer, so the amplifier needs no clock in normal use.
@@ -52,36 +52,41 @@ The corners that every result below is judged at are tt (1.2 V, 27 C), ss_hot (1
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 2bbae9d in a fresh clone with an empty HOME, on 8 cores (`make check`, which is `signoff run` on every configuration). In that run driver_core and power_core are the netlists that Magic extracted from their drawn layouts (capacitance only). The detector, threshold_select, comparator and the kit's standard cells are schematics, and the sequencer is RTL in Icarus. The sign-off table labels the top level's netlist "schematic", while its cells.spice carries both cores as extracted by Magic. An empty cell is a corner at which the row is not set.
+Every figure below comes from one `.ci/run` of commit 4b9c32b in a fresh clone with an empty HOME, on 8 cores (`make check`, which is `signoff run` on every configuration). In that run driver_core and power_core are the netlists that Magic extracted from their drawn layouts (capacitance only). The detector, threshold_select, comparator and the kit's standard cells are schematics, and the sequencer is RTL in Icarus. The sign-off table labels the top level's netlist "schematic", while its cells.spice carries both cores as extracted by Magic. An empty cell is a corner at which the row is not set.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| S21 at 10 GHz (dB) | at least 12 | 19.57 | 16.73 | 18.58 | 21.22 | extracted cores |
-| S21 at 10 GHz, worst of 30 mismatch samples (dB) | at least 11 | | 16.34 | 18.08 | | extracted cores |
-| Rollett K, least from 1 to 30 GHz | above 1 | 3509 | 17.6 | 17.3 | 13.0 | extracted cores |
-| mu, least from 1 to 30 GHz | above 1 | 1.015 | 1.012 | 1.012 | 1.018 | extracted cores |
-| Rollett K at 1.32 V | above 1 | | 7.96 | 7.03 | | extracted cores |
-| S11 from 9.5 to 10.5 GHz (dB), stretch | at most -10 | -5.31 | -3.75 | -3.59 | -7.50 | extracted cores, missed |
-| OP1dB (dBm) | at least 8 | 13.04 | 11.86 | 12.37 | 13.79 | extracted cores |
-| PAE at OP1dB (%) | at least 10 | 32.9 | 31.6 | 34.0 | 32.7 | extracted cores |
-| Peak PAE (%), stretch | at least 18 | 33.5 | | | | extracted cores |
-| Power pair peak Vds at OP1dB (V), reported | none | 2.27 | 1.99 | 2.05 | 2.51 | extracted cores |
-| Power pair peak Vds over the sweep to +2 dBm in (V), reported | none | 2.48 | 2.15 | 2.24 | 2.76 | extracted cores |
-| vdd ripple at 20 GHz at OP1dB (mV) | at most 30 | 13.7 | 13.2 | 12.8 | 14.0 | extracted cores |
-| Driver's own compression at OP1dB (dB) | at most 0.5 | 0.30 | 0.57 | 0.34 | 0.09 | extracted cores, missed at ss_hot |
+| S21 at 10 GHz (dB) | at least 12 | 16.43 | 13.74 | 15.81 | 17.99 | extracted cores |
+| S21 at 10 GHz, worst of 30 mismatch samples (dB) | at least 11 | | 13.34 | 15.31 | | extracted cores |
+| Rollett K, least from 1 to 30 GHz | above 1 | 7657 | 44.0 | 43.7 | 33.7 | extracted cores |
+| mu, least from 1 to 30 GHz | above 1 | 1.015 | 1.013 | 1.013 | 1.018 | extracted cores |
+| Rollett K at 1.32 V | above 1 | | 21.0 | 19.1 | | extracted cores |
+| Rollett K, both pairs' Cn 10 % over | above 1 | 35.1 | 7.23 | 5.65 | 1766 | extracted cores |
+| Rollett K, Cn 10 % over, at 1.32 V | above 1 | | 3.21 | 2.15 | | extracted cores |
+| Rollett K, both pairs' Cn 15 % under | above 1 | 18.0 | 153 | 83.1 | 3.59 | extracted cores |
+| Rollett K, Cn 15 % under, at 1.32 V | above 1 | | 247 | 130 | | extracted cores |
+| mu, least over the Cn cases and supplies | above 1 | 1.015 | 1.012 | 1.012 | 1.018 | extracted cores |
+| S11 from 9.5 to 10.5 GHz (dB), stretch | at most -10 | -10.53 | -7.52 | -7.16 | -8.06 | extracted cores, missed at three corners |
+| OP1dB (dBm) | at least 8 | 13.13 | 11.94 | 12.43 | 13.89 | extracted cores |
+| PAE at OP1dB (%) | at least 10 | 30.1 | 28.2 | 30.9 | 30.2 | extracted cores |
+| Peak PAE (%), stretch | at least 18 | 30.1 | | | | extracted cores |
+| Power pair peak Vds at OP1dB (V), reported | none | 2.28 | 2.00 | 2.06 | 2.52 | extracted cores |
+| Power pair peak Vds over the sweep to +2 dBm in (V), reported | none | 2.44 | 2.10 | 2.21 | 2.72 | extracted cores |
+| vdd ripple at 20 GHz at OP1dB (mV) | at most 30 | 14.6 | 14.2 | 13.7 | 14.9 | extracted cores |
+| Driver's own compression at OP1dB (dB) | at most 0.5 | 0.06 | 0.43 | 0.18 | -0.21 | extracted cores |
 | Quiescent supply power (mW) | at most 25 | 22.2 | | | | extracted cores |
-| Bias settling after en_drv, en_pwr (ns) | at most 16 | 9.96, 10.27 | 12.26, 12.52 | 12.21, 12.64 | 8.19, 8.52 | extracted cores |
+| Bias settling after en_drv, en_pwr (ns) | at most 16 | 9.96, 10.28 | 12.26, 12.53 | 12.21, 12.65 | 8.19, 8.52 | extracted cores |
 | Detector reading error from -5 dBm to OP1dB, after the trim (dB) | at most 2 | 0.65 | 0.79 | | 1.23 | schematic |
 | Detector settling to 1 % (ns) | at most 10 | 4.62 | 7.93 | 5.59 | 3.95 | schematic |
-| Comparator decision at 2.5 mV overdrive (ns) | at most 0.5 | | | 0.495 | | schematic |
-| Whole circuit, 0 dBm tone, output power (dBm) | at least 8 | 14.12 | 12.77 | 13.36 | 15.01 | extracted cores |
+| Comparator decision from the clk pin at 2.5 mV overdrive (ns) | at most 0.5 | | | 0.633 | | schematic, missed |
+| Whole circuit, 0 dBm tone, output power (dBm) | at least 8 | 13.68 | 11.94 | 12.94 | 14.64 | extracted cores |
 | Headroom of the detector's ceiling over vth_hi (mV) | at least 20 | 49.2 | 52.6 | 56.3 | 40.9 | extracted cores |
 | Self-test, tester's window: pass, fail, done | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | extracted cores, sequencer in d_cosim |
 | Self-test, window wholly above the output: pass, fail, done | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | extracted cores, sequencer in d_cosim |
 | Self-test, window wholly below the output: pass, fail, done | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | extracted cores, sequencer in d_cosim |
 | Self-test with the detector forced to its ceiling: fail | 1 | 1 | 1 | 1 | 1 | extracted cores, sequencer in d_cosim |
-| Model gain against transistors (dB) | at most 0.5 | 0.080 | 0.138 | 0.079 | 0.163 | model against extracted cores |
-| Model phase against transistors (deg), reported | none | 0.57 | 0.62 | 0.61 | 0.52 | model against extracted cores |
+| Model gain against transistors (dB) | at most 0.5 | 0.081 | 0.140 | 0.074 | 0.061 | model against extracted cores |
+| Model phase against transistors (deg), reported | none | 0.59 | 0.62 | 0.62 | 0.55 | model against extracted cores |
 | Model idle supply power (mW) | at most 25 | 22.0 | | | | model, tables from extracted cores |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL |
 | Flow violations | 0 | 0 | | | | routed sequencer |
@@ -95,9 +100,9 @@ The detector bench runs once for each process, over supply and temperature, so s
 | driver_core | at most -30 | -60.9 | -37.6 | -38.7 | -37.9 |
 | power_core | at most -30 | -58.1 | -34.8 | -35.9 | -34.8 |
 
-All four planted faults were caught in that run (777 s). driver_cn_uncrossed fails k_min (K = -14.1 at tt), detector_feedback_open fails detector_step_response (a step of 0.46 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.8 mW against 25, and its run prints the model's small-signal gain moved from 19.57 to 22.55 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
+All four planted faults were caught in that run (566 s). driver_cn_uncrossed fails k_min (K = 0.74 at ss_cold), detector_feedback_open fails detector_step_response (a step of 0.46 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.8 mW against 25, and its run prints the model's small-signal gain moved from 16.43 to 19.60 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
 
-Each whole-circuit self-test deck simulates 77.5 ns. In this run, with eight runs sharing the eight cores, a deck took 20 to 25 minutes at tt, ss_hot and ff_cold and 36 to 39 minutes at ss_cold. The limit is 60 minutes a run, the default 30 doubled by the configuration's patience of 2, so the ss_cold decks are inside it only with that patience. The railed run took 3 to 5.5 minutes more.
+Each whole-circuit self-test deck simulates 77.5 ns at reltol = 1e-3 with 5 ps steps (doc/notes/solver_settings.md). In this run, with eight runs sharing the eight cores, a top bench took 9 to 17 minutes a corner with its trim search and railed run, and a window-moved deck 8 to 11 minutes, inside the 60 minutes a run that the configuration's patience of 2 allows.
 
 ## Self-test
 
@@ -108,7 +113,7 @@ A tester screens the saturated output power with the part in its socket and no R
 3. Thresholds. A reading is P0 + 10 log10((det_out - det_zero) / V0), so the level for a power P is det_zero + V0 10^((P - P0)/10). vth_lo is a quarter of the level for 8 dBm. vth_hi is a quarter of the level for 15.3 dBm + 20 log10(vdd / 1.2 V), which lies above the saturated output at that supply and below the detector's ceiling, so that a part whose detector has railed fails.
 4. Sequence. With rst_n high and test_mode high, it applies the 0 dBm tone and the 500 MHz clock and raises start. The sequencer runs the 38 cycles below and sets done, with pass when the output lies inside the window and fail otherwise. Both enables stay on after done, so the tester can read det_out at leisure, until it lowers test_mode, resets or starts again.
 
-As an example at tt, in the top bench of the run named under Results (its own trim, extracted cores), the trim lands at 0.463 V, det_zero is 0.131 V, vth_lo is 0.070 V and vth_hi 0.234 V, and the saturated output of 14.1 dBm sits at 0.193 V on the comparator's scale.
+As an example at tt, in the top bench of the run named under Results (its own trim, extracted cores), the trim lands at 0.463 V, det_zero is 0.131 V, vth_lo is 0.070 V and vth_hi 0.234 V, and the saturated output of 13.7 dBm sits at 0.180 V on the comparator's scale.
 
 | Clock edge after the start edge S | Sequencer |
 |---|---|
@@ -147,9 +152,9 @@ The curves come from the sign-off run named under Results and are drawn by doc/p
 
 ## Open items
 
-- The driver's compression at OP1dB is 0.574 dB at ss_hot against 0.5 dB (signoff/pending, six attempts in doc/notes/driver_compression.md).
-- The schematic and the extraction disagree on Cgd per finger; Cn is centred on the extraction (doc/notes/core_isolation_extracted.md).
-- S11 misses its stretch row at every corner, and OP1dB at ff_cold (13.8 dBm) sits close to the detector's 14 dBm range.
-- The model holds the gain flat above 4.5 dBm of input and leaves out the bias settling after an enable. Its idle supply power at 1.32 V is 26.1 mW (doc/notes/model_records.md).
+- The comparator's decision from the clk pin takes 0.633 ns at ss_cold against the planned 0.5 ns (signoff/pending, three attempts in doc/notes/comparator_clock_pin.md). The port table gives 0.65 ns.
+- The design is judged on Magic's extraction, and which device description silicon follows is not settled (doc/notes/device_description.md). The margin rows cover Cn 10 % over and 15 % under its drawn value. The kit's multi-finger card would put the pairs about 30 % over, and its pre_layout = 1 allowance up to about 19 % under.
+- S11 meets its stretch row at tt only, and OP1dB at ff_cold (13.9 dBm) sits close to the detector's 14 dBm range.
+- The model holds the gain flat above 4.5 dBm of input and leaves out the bias settling after an enable. Its idle supply power at 1.32 V is 26.1 mW (doc/notes/model_records.md). Its comparator decides 0.5 ns after the clock edge.
 - The sequencer's asynchronous clear from rst_n and test_mode is timed on the assumption that the tester moves both in step with clk.
-- CI took 5706 s on 8 cores against the 30-minute aim, because each whole-circuit self-test deck on the extracted cores runs 20 to 39 minutes (see Results).
+- CI took 3475 s on 8 cores against the 30-minute aim. The README gives each bench's time.

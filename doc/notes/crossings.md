@@ -175,4 +175,4 @@ The power gate damping, the re-centred passives and the comparator's clock drive
 
 Every row of the two testbenches is met at the crossings, including their runs at 1.32 V, except the stretch row s11_band. ss_bcs_hot_low is the closest to the S21 row. With 306 ohm of damping it read 11.94 dB there, which set the damping at 350 ohm (neutralization_margin.md).
 
-The comparator_decision testbench, timed from the clk pin with the new clock driver, ran at all twelve crossings in a scratch configuration with the same netlist: no wrong decision, and 0.593 ns at ss_bcs_hot_low as the slowest (comparator_clock_pin.md). bias_step, cm_stability, detector_step and threshold_settle were not run again at the crossings in this release.
+The comparator_decision testbench, timed from the clk pin with the new clock driver, ran at all twelve crossings in a scratch configuration with the same netlist: no wrong decision, and 0.593 ns at ss_bcs_hot_low as the slowest (comparator_clock_pin.md). Timed from the pin, the decision therefore misses 0.5 ns at some crossings as it does at ss_cold, where dr7_decision_time stays open. bias_step, cm_stability, detector_step and threshold_settle were not run again at the crossings in this release.
