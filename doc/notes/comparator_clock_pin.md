@@ -27,9 +27,9 @@ None of the three closes 0.5 ns. The design keeps attempt 2: sg13g2_inv_16 at th
 
 ## Result
 
-`signoff sim signoff/hyaxbandpa.toml comparator_decision threshold_settle --corner C`, schematic, timed from the pin. The release design is commit fdc7af0 with the testbench of this branch.
+`signoff sim signoff/hyaxbandpa.toml comparator_decision threshold_settle --corner C`, schematic, timed from the pin. The release design is commit fdc7af0 with the testbench of commit 826c4af.
 
-| Corner | decision_ns release | decision_ns this branch | wrong_decisions | supply_ma release | supply_ma this branch | ths_settle_ns release | ths_settle_ns this branch |
+| Corner | decision_ns release | decision_ns commit 826c4af | wrong_decisions | supply_ma release | supply_ma commit 826c4af | ths_settle_ns release | ths_settle_ns commit 826c4af |
 |---|---|---|---|---|---|---|---|
 | tt | 0.388 | 0.355 | 0, 0 | 0.160 | 0.142 | 1.529 | 1.530 |
 | ss_hot | 0.635 | 0.595 | 0, 0 | 0.123 | 0.107 | 1.525 | 1.526 |
@@ -38,7 +38,7 @@ None of the three closes 0.5 ns. The design keeps attempt 2: sg13g2_inv_16 at th
 
 supply_ma is the comparator's own branch, which no longer holds the clkb inverter. The inverter's share now flows in sg13g2_inv_16 at the pin, which replaces sg13g2_buf_16 there. The twelve crossings of crossings/hyaxbandpa.toml gave no wrong decision, and their slowest decision was 0.593 ns at ss_bcs_hot_low (scratch configuration with the same netlist).
 
-The route now drives the tail switch and the resets directly, so we checked the effects that the earlier notes describe, on the comparator_decision stimulus at the four corners (scratch waveform runs, release design against this branch):
+The route now drives the tail switch and the resets directly, so we checked the effects that the earlier notes describe, on the comparator_decision stimulus at the four corners (scratch waveform runs, release design against commit 826c4af):
 
 | Check | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ The route now drives the tail switch and the resets directly, so we checked the 
 | input difference at the pin edge for 2.5 mV (mV) | 1.96 to 2.90, 1.91 to 3.02 | 2.00 to 2.93, 1.89 to 3.05 | 1.91 to 2.97, 1.90 to 3.03 | 1.81 to 3.12, 1.72 to 3.20 |
 | held cmp_out, largest move off its rail, overdrive held for four cycles (V) | 0.094, 0.089 | 0.058, 0.066 | 0.048, 0.048 | 0.139, 0.131 |
 
-The kick is a little smaller, and the held output moves as much as before. With the overdrive held for four cycles, neither design decided wrongly after the first cycle. The first decision after the operating point, with the overdrive reversed 1.2 ns before it, was wrong at ss_cold with this branch and right with the release design. The sequencer takes its first decision 25 edges after the start edge, so it never uses one so soon after start-up.
+The kick is a little smaller, and the held output moves as much as before. With the overdrive held for four cycles, neither design decided wrongly after the first cycle. The first decision after the operating point, with the overdrive reversed 1.2 ns before it, was wrong at ss_cold with commit 826c4af and right with the release design. The sequencer takes its first decision 25 edges after the start edge, so it never uses one so soon after start-up.
 
 ## Open
 

@@ -29,7 +29,7 @@ The three rows around each minimum were repeated with the layout script as it st
 
 ## Cause: one device per finger
 
-The extracted optimum, 47.0 fF in the driver and 77.4 fF in the power pair, lies 30 % and 31 % above the optimum on the kit's multi-finger card (36.2 fF and 58.9 fF), which the schematics used when this was found. That is far more than the wiring adds. Magic writes every finger of the pair as a device of its own (w = 2u, ng = 1, pre_layout = 0). The kit's model card gives the outer fringe capacitance as cfrw = 2e-16 / ng (sg13g2_moslv_parm.lib), so a 48-finger device carries the fringe of one finger, while 48 single fingers carry it 48 times. benches/device_cgd.sp (`make device-cgd`, this branch) reads the gate-drain capacitance of one side at the quiescent bias of tt (drain at 1.2 V, gate at its tap, 10 GHz):
+The extracted optimum, 47.0 fF in the driver and 77.4 fF in the power pair, lies 30 % and 31 % above the optimum on the kit's multi-finger card (36.2 fF and 58.9 fF), which the schematics used when this was found. That is far more than the wiring adds. Magic writes every finger of the pair as a device of its own (w = 2u, ng = 1, pre_layout = 0). The kit's model card gives the outer fringe capacitance as cfrw = 2e-16 / ng (sg13g2_moslv_parm.lib), so a 48-finger device carries the fringe of one finger, while 48 single fingers carry it 48 times. benches/device_cgd.sp (`make device-cgd`, commit 686ada2) reads the gate-drain capacitance of one side at the quiescent bias of tt (drain at 1.2 V, gate at its tap, 10 GHz):
 
 | Netlist of one side | Driver, 48 fingers (fF) | Power pair, 80 fingers (fF) |
 |---|---|---|
@@ -50,7 +50,7 @@ Stepping Cn on that netlist put the optimum of the wiring alone at 38 fF for the
 
 ## Risk that remains
 
-Which of the two descriptions is nearer the silicon is not settled here, and device_description.md bounds it. On the kit's multi-finger card (one device of ng = 48 or 80 a side) the same Cn over-neutralizes both pairs by 29.7 % (driver) and 31.1 % (power pair) at tt. The neutralization bench reports it every run as drv_cn_over_multifinger_pct and pwr_cn_over_multifinger_pct, which compare Cn with the optimum of the bench's pair copies on that card (`signoff sim signoff/hyaxbandpa.toml neutralization --corner tt`, extracted cores, this branch). With the bare Cn of the schematic instead of the extracted Cn and its wiring the same figures read 26.8 % and 28.8 % (`--schematic`). The whole amplifier on the multi-finger schematic of commit fdc7af0 with these Cn gives:
+Which of the two descriptions is nearer the silicon is not settled here, and device_description.md bounds it. On the kit's multi-finger card (one device of ng = 48 or 80 a side) the same Cn over-neutralizes both pairs by 29.7 % (driver) and 31.1 % (power pair) at tt. The neutralization bench reports it every run as drv_cn_over_multifinger_pct and pwr_cn_over_multifinger_pct, which compare Cn with the optimum of the bench's pair copies on that card (`signoff sim signoff/hyaxbandpa.toml neutralization --corner tt`, extracted cores, commit 686ada2). With the bare Cn of the schematic instead of the extracted Cn and its wiring the same figures read 26.8 % and 28.8 % (`--schematic`). The whole amplifier on the multi-finger schematic of commit fdc7af0 with these Cn gives:
 
 | Run (multi-finger schematic, no mismatch) | S21 at 10 GHz (dB) | K least | mu least |
 |---|---|---|---|
@@ -59,7 +59,7 @@ Which of the two descriptions is nearer the silicon is not settled here, and dev
 | ss_hot, 1.32 V | 13.9 | -1.72 at 14.7 GHz | -0.08 at 14.4 GHz |
 | ss_cold, 1.32 V | 16.0 | -1.84 at 14.6 GHz | -0.12 at 14.3 GHz |
 
-The runs are `signoff sim signoff/hyaxbandpa.toml sparam --corner C --schematic --samples 0`, with `--at vdd=1.32` at the slow corners. So if the silicon follows the multi-finger card, the amplifier is not unconditionally stable near 14 GHz even at tt. The extracted netlist, which the rows judge, is unconditionally stable at every corner (next section). The schematics now describe the fingers as drawn (device_description.md). On them the amplifier is stable at tt (K = 42.7, mu = 1.015) and at ff_cold (K = 25.6), but not at ss_cold and 1.32 V (K = -0.35 near 12.9 GHz, mu = 0.83), because without the extracted wiring Cn stands 17 % above its optimum there (sparam and neutralization benches with `--schematic`, this branch).
+The runs are `signoff sim signoff/hyaxbandpa.toml sparam --corner C --schematic --samples 0`, with `--at vdd=1.32` at the slow corners. So if the silicon follows the multi-finger card, the amplifier is not unconditionally stable near 14 GHz even at tt. The extracted netlist, which the rows judge, is unconditionally stable at every corner (next section). The schematics now describe the fingers as drawn (device_description.md). On them the amplifier is stable at tt (K = 42.7, mu = 1.015) and at ff_cold (K = 25.6), but not at ss_cold and 1.32 V (K = -0.35 near 12.9 GHz, mu = 0.83), because without the extracted wiring Cn stands 17 % above its optimum there (sparam and neutralization benches with `--schematic`, commit 686ada2).
 
 ## The amplifier with both cores extracted
 
@@ -84,7 +84,7 @@ signoff/hyaxbandpa.toml names the GDS of both cores, so every bench that uses th
 
 The quiescent bench at tt gives 22.2 mW from the supply (at most 25), 8.76 mA in the driver pair and 7.07 mA in the power pair, gate taps at 0.662 V and 0.578 V, and no DC on rf_out. The neutralization rows read 0.07 % (driver) and 0.19 % (power pair) at tt.
 
-Every row of the specification holds. The driver's compression at ss_hot (0.57 dB) misses its own row, while the multi-finger schematic with the same Cn read 0.004 dB there (`signoff sim signoff/hyaxbandpa.toml power --corner ss_hot --schematic`, before the fingers were split), so the miss comes with the extracted cores. The interstage was tuned high so that the power pair's gate capacitance, which grows with drive, pulls it toward 10 GHz, and the extracted pair starts out with more of it. The input match is worse than on the schematic, and the S21 peak moves from about 11 GHz on the schematic to 9.6 GHz. The split fingers are not the cause, because the schematic with one device a finger still reads -10.45 dB and peaks near 11.1 GHz at tt (`signoff sim signoff/hyaxbandpa.toml sparam --corner tt --schematic`, this branch). That leaves the extracted wiring (279 fF in driver_core alone, the pex figure of `signoff run signoff/driver_core.toml`) detuning the balun and the interstage.
+Every row of the specification holds. The driver's compression at ss_hot (0.57 dB) misses its own row, while the multi-finger schematic with the same Cn read 0.004 dB there (`signoff sim signoff/hyaxbandpa.toml power --corner ss_hot --schematic`, before the fingers were split), so the miss comes with the extracted cores. The interstage was tuned high so that the power pair's gate capacitance, which grows with drive, pulls it toward 10 GHz, and the extracted pair starts out with more of it. The input match is worse than on the schematic, and the S21 peak moves from about 11 GHz on the schematic to 9.6 GHz. The split fingers are not the cause, because the schematic with one device a finger still reads -10.45 dB and peaks near 11.1 GHz at tt (`signoff sim signoff/hyaxbandpa.toml sparam --corner tt --schematic`, commit 686ada2). That leaves the extracted wiring (279 fF in driver_core alone, the pex figure of `signoff run signoff/driver_core.toml`) detuning the balun and the interstage.
 
 ## Neutralization bench
 

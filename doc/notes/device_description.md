@@ -27,7 +27,7 @@ pre_layout = 1 is the card's default and the value for a circuit that has not be
 
 ## Gate-drain capacitance of one side
 
-benches/device_cgd.sp (`make device-cgd`, outside CI) holds each side at the quiescent bias of tt (drain at 1.2 V, gate at its tap, 0.662 V in the driver and 0.578 V in the power pair) and reads Cgd at 10 GHz from the gate current with the drain driven. The run on this branch gave:
+benches/device_cgd.sp (`make device-cgd`, outside CI) holds each side at the quiescent bias of tt (drain at 1.2 V, gate at its tap, 0.662 V in the driver and 0.578 V in the power pair) and reads Cgd at 10 GHz from the gate current with the drain driven. The run on commit 686ada2 gave:
 
 | Description of one side | Driver side (fF) | a finger (fF) | Power side (fF) | a finger (fF) |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ benches/device_cgd.sp (`make device-cgd`, outside CI) holds each side at the qui
 
 Going from one device to one device a finger at the same pre_layout adds 0.390 fF a finger in the driver and 0.393 fF in the power pair. That is exactly the fringe that the division by ng takes away, (NF - 1) / NF · CFRW · Wcv = 47/48 · 0.2 fF/um · 1.99 um = 0.390 fF, so nothing else in the card depends on the split. pre_layout = 1 adds 0.228 fF a finger (0.224 fF in the power pair) in both descriptions. For scale, 9 nm of overlap under 2.24 nm of oxide is 0.28 fF on a 2 um finger. PSP's overlap charge falls as the drain rises above the gate, and a scratch run of the same deck with the drain at the gate's voltage read 0.25 fF a finger. So from the multi-finger card to Magic's devices the fringe adds 0.39 fF a finger and pre_layout = 0 takes 0.23 fF of it back, which leaves 0.16 fF a finger (7.7 fF a driver side, 13.5 fF a power side).
 
-The extraction adds its wiring. The neutralization bench on the extracted cores at tt (`signoff sim signoff/hyaxbandpa.toml neutralization --corner tt`, this branch) reads the optimum of a side, which is its Cgd with wiring, as 46.99 fF in the driver and 77.39 fF in the power pair. The devices account for 43.96 fF and 72.47 fF of that, so the wiring from a drain to its own gate is 3.0 fF and 4.9 fF. The same run reads Cn with its wiring as 46.96 fF and 77.25 fF, against 45.92 fF and 75.90 fF for the bare cap_cmim, so about 1.0 fF and 1.35 fF of wiring add to Cn.
+The extraction adds its wiring. The neutralization bench on the extracted cores at tt (`signoff sim signoff/hyaxbandpa.toml neutralization --corner tt`, commit 686ada2) reads the optimum of a side, which is its Cgd with wiring, as 46.99 fF in the driver and 77.39 fF in the power pair. The devices account for 43.96 fF and 72.47 fF of that, so the wiring from a drain to its own gate is 3.0 fF and 4.9 fF. The same run reads Cn with its wiring as 46.96 fF and 77.25 fF, against 45.92 fF and 75.90 fF for the bare cap_cmim, so about 1.0 fF and 1.35 fF of wiring add to Cn.
 
 ## Which description the design is judged on
 
@@ -50,7 +50,7 @@ What remains open is whether the silicon follows the extraction, and two things 
 
 The schematics describe each side as drawn. M1 and M2 are vector instances (M1[47:0] and M2[47:0] in driver_core, M1[79:0] and M2[79:0] in power_core), so the netlist holds one device a finger and each finger draws its own mismatch. Each finger carries w = 2u, ng = 1, the drawn shared diffusion (ad = as = 0.38p, pd = ps = 2.38u, two fingers to a strip) and pre_layout = 0, which is what Magic writes for the same finger. We chose pre_layout = 0 because the schematic should hold the extraction's devices line for line, and the extraction replaces the kit's allowance with wiring of its own. With pre_layout = 1 the schematic would carry 54.9 fF a driver side where the extraction carries 47.0 fF, and the pairs would read 16 % under-neutralized. netgen merges the parallel fingers, and both configurations end SIGNOFF PASS (`signoff run signoff/driver_core.toml`, 109 devices and 9 ports match, `signoff run signoff/power_core.toml`, 173 devices and 9 ports).
 
-The schematic has no wiring, so it still differs from the extraction by the 2.0 fF (driver) and 3.6 fF (power pair) by which the wiring to a drain's own gate exceeds the wiring on Cn. The runs on this branch, without mismatch, gave:
+The schematic has no wiring, so it still differs from the extraction by the 2.0 fF (driver) and 3.6 fF (power pair) by which the wiring to a drain's own gate exceeds the wiring on Cn. The runs on commit 686ada2, without mismatch, gave:
 
 | Run | Schematic | Extracted |
 |---|---|---|

@@ -8,7 +8,7 @@ signoff applies `[spice] options` of signoff/hyaxbandpa.toml (`reltol=1e-4`) to 
 
 ## Rule
 
-A looser setting is kept for a bench only where every figure that a row judges moves by less than a tenth of its margin to the limit, at tt and at ss_cold. A 0 or 1 figure must not change. The figures below come from `signoff sim signoff/hyaxbandpa.toml BENCH --corner C --samples 0` on this branch with the extracted cores, The new self-test settings were first run by hand on the decks that those runs wrote, with only the option and transient lines changed, and then through `signoff sim` as committed (top at tt gave the same figures as the hand run). The machine was shared with up to ten other runs on eight cores, so the times are wall times of one run beside others and compare only roughly.
+A looser setting is kept for a bench only where every figure that a row judges moves by less than a tenth of its margin to the limit, at tt and at ss_cold. A 0 or 1 figure must not change. The figures below come from `signoff sim signoff/hyaxbandpa.toml BENCH --corner C --samples 0` on commit 0f7fa19 with the extracted cores. The new self-test settings were first run on the decks that those runs wrote, with only the option and transient lines changed, and then through `signoff sim` as committed (top at tt gave the same figures as the hand run). The machine was shared with up to ten other runs on eight cores, so the times are wall times of one run beside others and compare only roughly.
 
 ## Self-test decks (top, selftest_below, selftest_above)
 
@@ -36,7 +36,7 @@ trim_in_range comes from the detector's own trim runs, which are unchanged. The 
 | whole selftest_below bench | ss_cold | | 1131 | | |
 | whole selftest_above bench | ss_cold | | 1013 | | |
 
-selftest_below and selftest_above run the same deck with the window moved, and at ss_cold on this branch they gave pass 0, fail 1 and done 1 with the new settings. Their old times were not measured here. In CI they took about as long as the tester's window without its railed run.
+selftest_below and selftest_above run the same deck with the window moved, and at ss_cold on commit 0f7fa19 they gave pass 0, fail 1 and done 1 with the new settings. Their old times were not measured here. In CI they took about as long as the tester's window without its railed run.
 
 ## Model bench
 
