@@ -238,7 +238,7 @@ comes from the ``.ci/run`` of commit 2bbae9d for DR1 to R12 and of commit
        sources by 36 mV at OP1dB.
      - major
      - Sources return on a stacked Metal3 to Metal5 plate with vss taken at
-       eight straps; the resistance of the drawn paths is computed by hand.
+       eight straps; the resistance of the drawn paths is computed from the drawn geometry.
      - doc/notes/core_path_resistance.md (power pair: 0.157 ohm a drain side,
        0.088 ohm for the sources); ``quiescent`` on the extracted cores.
    * - R11

@@ -10,7 +10,7 @@ preprocessed module to `<temp folder>/<module>_pre.py`, imports it and deletes i
 The name is fixed, so two KLayout processes started together share it, and one
 deletes the file the other is about to import. The fault runs build the GDS of
 driver_cn_uncrossed and power_mirror_ratio side by side, so they can meet. Started
-in pairs by hand with the shared `/tmp` (driver_core and power_core together), one
+in pairs with the shared `/tmp` (driver_core and power_core together), one
 of six pairs failed the same way.
 
 **Fix.** The Makefile's GDS rule gives each KLayout a temp folder of its own under
