@@ -86,7 +86,7 @@ signoff/pending lists everything that is not met or not built, and CI prints it.
 - The comparator is specified at 2.5 mV of overdrive, and at 2.0 mV it makes wrong decisions at several corners (doc/notes/comparator_wire_load.md). The headroom row for vth_hi covers it with 20 mV.
 - The detector device is 1 um long and is simulated with the quasi-static model. A scratch comparison with the non-quasi-static model showed 4 to 14 % more rectification, rising with temperature (doc/notes/detector_quasi_static_model.md).
 - The model holds the gain flat above its last table point (4.5 dBm in) and leaves out the bias settling after an enable (doc/notes/model.md, doc/notes/model_records.md).
-- CI took 3475 s on 8 cores in the run above, against the 30-minute aim, so it is 28 minutes over. The benches took 2865 s and the planted faults, which signoff runs one after another, 566 s. The benches keep every row at its corners and add up to about 370 run-minutes. The twelve self-test decks now run at reltol = 1e-3 with 5 ps steps (doc/notes/solver_settings.md) and take 8 to 17 minutes each instead of 20 to 39. Most of the rest is the power bench (15 to 23 minutes a corner), cm_stability (13 to 23 minutes a run, five runs) and the model bench (10 to 15 minutes a corner, and once more at tt for the power_mirror_ratio fault). Their settings stay, because a looser step moved the model's gain error by most of a tenth of its margin, and dr2_driver_compression and r3_op1db_in_detector_range leave the power bench almost no room (doc/notes/solver_settings.md). cm_stability is the next candidate. On a machine with fewer cores CI takes correspondingly longer.
+- CI took 3475 s on 8 cores in the run above, against the 30-minute aim, so it is 28 minutes over. A second run, of commit 2adcdcf (documents and the bench order in the configuration changed), took 3584 s and gave the same values.csv. The benches took 2865 s and the planted faults, which signoff runs one after another, 566 s. The benches keep every row at its corners and add up to about 370 run-minutes. The twelve self-test decks now run at reltol = 1e-3 with 5 ps steps (doc/notes/solver_settings.md) and take 8 to 17 minutes each instead of 20 to 39. Most of the rest is the power bench (15 to 23 minutes a corner), cm_stability (13 to 23 minutes a run, five runs) and the model bench (10 to 15 minutes a corner, and once more at tt for the power_mirror_ratio fault). Their settings stay, because a looser step moved the model's gain error by most of a tenth of its margin, and dr2_driver_compression and r3_op1db_in_detector_range leave the power bench almost no room (doc/notes/solver_settings.md). cm_stability is the next candidate. On a machine with fewer cores CI takes correspondingly longer.
 
 ## Design
 
