@@ -170,7 +170,8 @@ def mu_edwards_sinsky(s11, s12, s21, s22):
     return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
 
 
-def band_values(freq, values, fmin, fmax):
+def band_points(freq, values, fmin, fmax):
+    """Frequencies and values of the points from fmin to fmax."""
     freq = np.asarray(freq, dtype=float)
     values = np.asarray(values, dtype=float)
     if freq.shape != values.shape:
@@ -181,7 +182,18 @@ def band_values(freq, values, fmin, fmax):
     picked = values[inside]
     if not np.all(np.isfinite(picked)):
         raise MeasurementError("non-finite value in the band")
-    return picked
+    return freq[inside], picked
+
+
+def band_values(freq, values, fmin, fmax):
+    return band_points(freq, values, fmin, fmax)[1]
+
+
+def band_min_at(freq, values, fmin, fmax):
+    """Least value from fmin to fmax and the frequency where it falls."""
+    at, picked = band_points(freq, values, fmin, fmax)
+    worst = int(np.argmin(picked))
+    return float(picked[worst]), float(at[worst])
 
 
 def band_min(freq, values, fmin, fmax):

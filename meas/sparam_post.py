@@ -35,10 +35,14 @@ def figures(freq, s11, s12, s21, s22):
     }
 
 
+def check_sweep(freq, name):
+    if freq.min() > 1e9 * (1 + 1e-9) or freq.max() < 30e9 * (1 - 1e-9):
+        raise MeasurementError(f"{name} does not cover 1 to 30 GHz")
+
+
 def main():
     freq, s = sparams(os.path.join(rfmeas.run_folder(), "sparam.txt"))
-    if freq[0] > 1e9 * (1 + 1e-9) or freq[-1] < 30e9 * (1 - 1e-9):
-        raise MeasurementError("the sweep does not cover 1 to 30 GHz")
+    check_sweep(freq, "the sweep")
     return figures(freq, *s)
 
 

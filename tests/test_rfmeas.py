@@ -277,3 +277,12 @@ def test_run_post_fails_on_a_measurement_error(capsys):
         rfmeas.run_post(broken, "test")
     assert stop.value.code == "test: no tone"
     assert capsys.readouterr().out == ""
+
+
+def test_band_min_at_gives_the_frequency_in_both_orders():
+    freq = np.array([1e9, 5e9, 10e9, 20e9, 40e9])
+    values = np.array([3.0, 1.2, 2.0, 4.0, 0.1])
+    assert rfmeas.band_min_at(freq, values, 1e9, 30e9) == (1.2, 5e9)
+    assert rfmeas.band_min_at(freq[::-1], values[::-1], 1e9, 30e9) == (1.2, 5e9)
+    with pytest.raises(rfmeas.MeasurementError):
+        rfmeas.band_min_at(freq, values, 41e9, 50e9)
