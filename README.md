@@ -44,7 +44,7 @@ One `.ci/run` of commit 4b9c32b in a fresh clone, with an empty HOME, on 8 cores
 
 All four planted faults were caught in that run (566 s). driver_cn_uncrossed fails k_min (K = 0.74 at ss_cold, where the damping now holds the uncrossed driver closer to stability than before), detector_feedback_open fails detector_step_response (a step of 0.46 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.8 mW against 25, and its run prints the model's small-signal gain moved from 16.43 to 19.60 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
 
-S21 now peaks at 10.0 GHz at every corner, and the input match is centred at 10 GHz at tt. The power pair's peak drain-source voltage (2.72 V at ff_cold over the sweep) is above the 1.5 V that the kit's model card gives for sg13_lv at every corner. It is the main reliability risk of the amplifier, and it is reported, not limited, as the specification asks.
+In that run S21 peaks at 10.0 GHz at every corner, and the input match is centred at 10 GHz at tt. The power pair's peak drain-source voltage (2.72 V at ff_cold over the sweep, same run) is above the 1.5 V that the kit's model card gives for sg13_lv at every corner. It is the main reliability risk of the amplifier, and it is reported, not limited, as the specification asks.
 
 ![S-parameters at the four corners](doc/img/sparam.png)
 
@@ -78,13 +78,13 @@ Each bench's time in that run, one run a corner with eight sharing the cores, in
 
 signoff/pending lists everything that is not met or not built, and CI prints it. In this release:
 
-- The comparator's decision takes 0.633 ns from the clk pin at ss_cold and 2.5 mV of overdrive, against the 0.5 ns that the plan sets (row dr7_decision_time, in signoff/pending). It used to be timed from the clock buffer's output inside the IP. Three attempts are recorded in doc/notes/comparator_clock_pin.md, and the port table states the measured time. Closing it needs a latch that decides in about 0.4 ns from a sharp clock edge at 1.08 V and -20 C. The real-number model still decides 0.5 ns after the edge.
-- The input match meets the S11 stretch row at tt only (-10.53 dB). The MIM spread moves its centre by about 3 %, so the other corners reach -7.2 to -8.1 dB. Three attempts are recorded in doc/notes/passive_centring.md.
-- We judge the design on Magic's extraction, whose per-finger devices follow PSP's own scaling (doc/notes/device_description.md). Whether silicon does is not settled. On the kit's multi-finger card the pairs would be about 30 % over-neutralized, which is beyond the 10 % that the margin rows cover, and if the kit's pre_layout = 1 allowance holds beyond Magic's wiring they would be up to about 19 % under-neutralized, a little beyond the 15 % covered. A test structure with both pairs' fingers should settle it before tape-out. The schematic view, which has no wiring, is stable at every corner and at 1.32 V, but its S21 at ss_hot is 10.6 dB, because the passives are centred on the extraction.
-- OP1dB at ff_cold is 13.89 dBm, close to the 14 dBm up to which the detector is judged (row r3_op1db_in_detector_range).
-- Every block's shortest testbench holds its rows at the crossings of `make crossings` (doc/notes/crossings.md), except dr7_decision_time, which is open at ss_cold already and reads up to 0.593 ns at the crossings. In this release sparam and sparam_margin ran again at the four crossings on 4b9c32b, and comparator_decision at all twelve in a scratch configuration. bias_step, cm_stability, detector_step and threshold_settle were last run at the crossings on earlier commits. The closest row is S21 at ss_bcs_hot_low (12.42 dB).
-- The comparator is specified at 2.5 mV of overdrive, and at 2.0 mV it makes wrong decisions at several corners (doc/notes/comparator_wire_load.md). The headroom row for vth_hi covers it with 20 mV.
-- The detector device is 1 um long and is simulated with the quasi-static model. A scratch comparison with the non-quasi-static model showed 4 to 14 % more rectification, rising with temperature (doc/notes/detector_quasi_static_model.md).
+- The comparator's decision takes 0.633 ns from the clk pin at ss_cold and 2.5 mV of overdrive (CI run of 4b9c32b), against the 0.5 ns that the plan sets (row dr7_decision_time, in signoff/pending). It used to be timed from the clock buffer's output inside the IP. Three attempts are recorded in doc/notes/comparator_clock_pin.md, and the port table states the measured time. Closing it needs a latch that decides in about 0.4 ns from a sharp clock edge at 1.08 V and -20 C. The real-number model still decides 0.5 ns after the edge.
+- The input match meets the S11 stretch row at tt only (-10.53 dB, sparam bench in the CI run of 4b9c32b). The MIM spread moves its centre by about 3 %, so the other corners reach -7.2 to -8.1 dB in the same run. Three attempts are recorded in doc/notes/passive_centring.md.
+- We judge the design on Magic's extraction, whose per-finger devices follow PSP's own scaling (doc/notes/device_description.md). Whether silicon does is not settled. On the kit's multi-finger card the pairs would be about 30 % over-neutralized (neutralization bench, CI run of 4b9c32b), which is beyond the 10 % that the margin rows cover, and if the kit's pre_layout = 1 allowance holds beyond Magic's wiring they would be up to about 19 % under-neutralized (`make device-cgd` on commit 686ada2), a little beyond the 15 % covered. A test structure with both pairs' fingers should settle it before tape-out. The schematic view, which has no wiring, is stable at every corner and at 1.32 V in the same schematic run, but its S21 at ss_hot is 10.6 dB (`signoff sim ... sparam --schematic` on the design of commit 45a5292), because the passives are centred on the extraction.
+- OP1dB at ff_cold is 13.89 dBm (power bench, CI run of 4b9c32b), close to the 14 dBm up to which the detector is judged (row r3_op1db_in_detector_range).
+- Every block's shortest testbench holds its rows at the crossings of `make crossings` (doc/notes/crossings.md), except dr7_decision_time, which is open at ss_cold already and reads up to 0.593 ns at the crossings (scratch configuration on commit 826c4af). In this release sparam and sparam_margin ran again at the four crossings on 4b9c32b, and comparator_decision at all twelve in a scratch configuration. bias_step, cm_stability, detector_step and threshold_settle were last run at the crossings on earlier commits. The closest row is S21 at ss_bcs_hot_low (12.42 dB, sparam crossing run on 4b9c32b).
+- The comparator is specified at 2.5 mV of overdrive, and at 2.0 mV it made wrong decisions at several corners in the runs of doc/notes/comparator_wire_load.md, with the comparator of the third release. The headroom row for vth_hi covers it with 20 mV.
+- The detector device is 1 um long and is simulated with the quasi-static model. A scratch comparison with the non-quasi-static model, recorded in its note, showed 4 to 14 % more rectification, rising with temperature (doc/notes/detector_quasi_static_model.md).
 - The model holds the gain flat above its last table point (4.5 dBm in) and leaves out the bias settling after an enable (doc/notes/model.md, doc/notes/model_records.md).
 - CI took 3475 s on 8 cores in the run above, against the 30-minute aim, so it is 28 minutes over. A second run, of commit 2adcdcf (documents and the bench order in the configuration changed), took 3584 s and gave the same values.csv. The benches took 2865 s and the planted faults, which signoff runs one after another, 566 s. The benches keep every row at its corners and add up to about 370 run-minutes. The twelve self-test decks now run at reltol = 1e-3 with 5 ps steps (doc/notes/solver_settings.md) and take 8 to 17 minutes each instead of 20 to 39. Most of the rest is the power bench (15 to 23 minutes a corner), cm_stability (13 to 23 minutes a run, five runs) and the model bench (10 to 15 minutes a corner, and once more at tt for the power_mirror_ratio fault). Their settings stay, because a looser step moved the model's gain error by most of a tenth of its margin, and dr2_driver_compression and r3_op1db_in_detector_range leave the power bench almost no room (doc/notes/solver_settings.md). cm_stability is the next candidate. On a machine with fewer cores CI takes correspondingly longer.
 
@@ -92,13 +92,13 @@ signoff/pending lists everything that is not met or not built, and CI prints it.
 
 ### Signal path
 
-Both stages are differential NMOS pairs at 0.13 um. The driver (class A, 96 um a side) runs at 8.76 mA and the power pair (class AB, 160 um a side) at 7.07 mA quiescent (quiescent bench at tt in the CI run of 2bbae9d, extracted cores). Each pair carries two cross-coupled cap_cmim neutralization capacitors, from the drain of one side to the gate of the other, which cancel the differential part of Cgd. As in "A Two-Stage X-Band 20.7-dBm Power Amplifier in 40-nm CMOS Technology" (Section 2.2), they sit at the minimum of the pair's simulated S12. On the kit's multi-finger card that minimum is at 36 fF for the driver and 59 fF for the power pair, and on the schematic, which has one device a finger but no wiring, at 44.0 fF and 72.5 fF. On the drawn cores, which is what the specification's rows are judged on, it is at 47 fF and 77 fF, and both cores carry Cn within 0.2 % of it (neutralization bench at tt, CI run of 2bbae9d; see Layout). The `neutralization` bench prints both optima every run, and its rows hold Cn within 5 % of the extracted one.
+Both stages are differential NMOS pairs at 0.13 um. The driver (class A, 96 um a side) runs at 8.76 mA and the power pair (class AB, 160 um a side) at 7.07 mA quiescent (quiescent bench at tt in the CI run of 4b9c32b, extracted cores). Each pair carries two cross-coupled cap_cmim neutralization capacitors, from the drain of one side to the gate of the other, which cancel the differential part of Cgd. As in "A Two-Stage X-Band 20.7-dBm Power Amplifier in 40-nm CMOS Technology" (Section 2.2), they sit at the minimum of the pair's simulated S12. On the kit's multi-finger card that minimum is at 36 fF for the driver and 59 fF for the power pair (neutralization bench at tt, CI run of 4b9c32b), and on the schematic, which has one device a finger but no wiring, at 44.0 fF and 72.5 fF (`make device-cgd` on commit 686ada2). On the drawn cores, which is what the specification's rows are judged on, it is at 47 fF and 77 fF, and both cores carry Cn within 0.2 % of it (neutralization bench at tt, CI run of 4b9c32b; see Layout). The `neutralization` bench prints both optima every run, and its rows hold Cn within 5 % of the extracted one.
 
 The baluns and the interstage transformer are lumped models of coupled windings (ngspice K elements) with no node shared between primary and secondary, so the drain supply tap never touches the gate bias tap. A tapped winding is two halves coupled at 0.7, as in an interleaved winding. The primary-to-secondary coupling is 0.75. Each winding has 0.5 ohm per nH of series resistance and a parallel resistance that sets its Q to 10 at 10 GHz, and the `winding_q` bench reads those element values back. transformer_inter has no tuning capacitor. The power pair's gate capacitance, which grows with drive, pulls the interstage resonance from about 11 GHz toward 10 GHz and so cancels most of the driver's soft compression (doc/notes/power_stage_common_mode_compression.md).
 
-Each power gate has about 350 ohm of rppd to its tap in transformer_inter. The pairs' neutralization cannot be trusted to better than some tens of percent (see Layout), and the power pair's loop goes unstable near 8.5 GHz when it is under-neutralized and near 10.5 GHz when it is over-neutralized. Both edges lie close to the carrier, so only a broadband loss holds them, and this one keeps the amplifier unconditionally stable with both pairs' Cn 10 % over or 15 % under its drawn value at every corner and at 1.32 V at the slow corners, for about 2 dB of gain (`sparam_margin` bench, doc/notes/neutralization_margin.md). The second release had 790 ohm there, which only covered the worst-case MIM at the slow corners at 1.32 V (doc/notes/interstage_gate_damping.md).
+Each power gate has about 350 ohm of rppd to its tap in transformer_inter. The pairs' neutralization cannot be trusted to better than some tens of percent (see Layout), and the power pair's loop goes unstable near 8.5 GHz when it is under-neutralized and near 10.5 GHz when it is over-neutralized (sparam_margin bench on the third release's design, run in this release, doc/notes/neutralization_margin.md). Both edges lie close to the carrier, so only a broadband loss holds them, and this one keeps the amplifier unconditionally stable with both pairs' Cn 10 % over or 15 % under its drawn value at every corner and at 1.32 V at the slow corners, for about 3 dB of S21 at ss_hot together with the re-centring below (16.73 dB in the CI run of 2bbae9d, 13.74 dB in the CI run of 4b9c32b; `sparam_margin` bench, doc/notes/neutralization_margin.md). The second release had 790 ohm there, which only covered the worst-case MIM at the slow corners at 1.32 V (doc/notes/interstage_gate_damping.md).
 
-The passives were re-centred on the extracted cores in the fourth release. transformer_inter's primary is 0.146 nH a half, which puts the S21 peak at 10.0 GHz at every corner and keeps the interstage above the power pair's small-signal gate capacitance, so its growth with drive does not pull the driver's load off the carrier (doc/notes/passive_centring.md, doc/notes/driver_compression.md). balun_in's secondary capacitor centres the input match at 10 GHz at tt. Each drain tap is a node of its own, reached from the supply bus through its feed line, with a damped cap_cmim trap that brings the winding's common-mode inductance to series resonance at 20 GHz. The drains' even harmonics then return to vss next to the pair instead of through the rail. That cut the 20 GHz ripple on vdd at OP1dB from 84 mV to 13 to 14 mV on the extracted cores (power bench, CI run of 2bbae9d), took the common mode off the driver's drains (which had been the real cause of its compression) and lowered the power pair's peak drain-source voltage (doc/notes/drain_tap_trap.md, doc/notes/driver_compression.md).
+The passives were re-centred on the extracted cores in the fourth release. transformer_inter's primary is 0.146 nH a half, which puts the S21 peak at 10.0 GHz at every corner (sparam bench, CI run of 4b9c32b) and keeps the interstage above the power pair's small-signal gate capacitance, so its growth with drive does not pull the driver's load off the carrier (doc/notes/passive_centring.md, doc/notes/driver_compression.md). balun_in's secondary capacitor centres the input match at 10 GHz at tt. Each drain tap is a node of its own, reached from the supply bus through its feed line, with a damped cap_cmim trap that brings the winding's common-mode inductance to series resonance at 20 GHz. The drains' even harmonics then return to vss next to the pair instead of through the rail. That cut the 20 GHz ripple on vdd at OP1dB from 84 mV to 13.7 to 14.9 mV on the extracted cores (power bench, CI run of 4b9c32b), took the common mode off the driver's drains (which had been the real cause of its compression) and lowered the power pair's peak drain-source voltage (doc/notes/drain_tap_trap.md, doc/notes/driver_compression.md).
 
 ### Bias
 
@@ -112,7 +112,7 @@ driver_core and power_core are drawn by one KLayout script, layout/cores.py, on 
 
 ![power_core layout](doc/img/power_core_layout.png)
 
-Magic extracts every finger as a device of its own (w = 2u, ng = 1, pre_layout = 0), and the schematics now describe each pair side the same way, one device a finger with its own mismatch draw, which netgen merges for lvs. The kit's multi-finger card divides the outer fringe by ng, so a device of 48 or 80 fingers would carry the fringe of one finger only. Each extracted finger has 0.39 fF more fringe than that, and pre_layout = 0 takes 0.23 fF of it back through a shorter overlap, so the two descriptions differ by 0.16 fF a finger (7.7 fF a driver side, 13.5 fF a power side), and the extracted wiring adds about a fifth of the shift in Cn. PSP itself scales the fringe with every finger, so we judge the design on the extraction, as the specification asks, and Cn is centred on it. On the multi-finger card the same Cn would over-neutralize the pairs by 29.7 % and 31.1 % at tt (`make device-cgd` and the neutralization bench, doc/notes/device_description.md).
+Magic extracts every finger as a device of its own (w = 2u, ng = 1, pre_layout = 0), and the schematics now describe each pair side the same way, one device a finger with its own mismatch draw, which netgen merges for lvs. The kit's multi-finger card divides the outer fringe by ng, so a device of 48 or 80 fingers would carry the fringe of one finger only. Each extracted finger has 0.39 fF more fringe than that, and pre_layout = 0 takes 0.23 fF of it back through a shorter overlap, so the two descriptions differ by 0.16 fF a finger (7.7 fF a driver side, 13.5 fF a power side, `make device-cgd` on commit 686ada2), and the extracted wiring adds about a fifth of the shift in Cn. PSP itself scales the fringe with every finger, so we judge the design on the extraction, as the specification asks, and Cn is centred on it. On the multi-finger card the same Cn would over-neutralize the pairs by 29.7 % and 31.1 % at tt (neutralization bench, CI run of 4b9c32b, doc/notes/device_description.md).
 
 ### Detector
 
@@ -138,7 +138,7 @@ model/hyaxbandpa_model.sv models the amplifier as the input tone times a complex
 
 ### Threshold select and comparator
 
-Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator is a static PMOS preamplifier (gain 4.0 at ss_cold, operating point of the schematic in doc/notes/comparator_wire_load.md) ahead of a PMOS-input StrongARM latch, whose outputs set an SR latch directly. The preamplifier keeps the StrongARM's input level where it integrates fastest and shields the thresholds from kickback. The latch NMOS are 0.3 um long, because the kit's NMOS conducts several times more at that length near threshold than at 0.13 um. cmp_out is high when det_half is above the selected threshold. A kit sg13g2_inv_16 at the clk pin drives the clock route, and the comparator evaluates while that inverted clock is low, so no other stage lies between the pin and the latch. A 10 um square cap_cmim holds the preamplifier's bias node when a threshold steps. The nets between the self-test blocks and to their pads carry estimated wire loads (design/selftest_wire_load.spice, Metal2 at 0.15 fF/um). From the pin the decision takes 0.633 ns at ss_cold and 2.5 mV of overdrive, against the 0.5 ns that the plan sets (comparator_decision bench, schematic). doc/notes/comparator_decision_time.md, comparator_wire_load.md and comparator_clock_pin.md record the attempts.
+Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator is a static PMOS preamplifier (gain 4.0 at ss_cold, operating point of the schematic in doc/notes/comparator_wire_load.md) ahead of a PMOS-input StrongARM latch, whose outputs set an SR latch directly. The preamplifier keeps the StrongARM's input level where it integrates fastest and shields the thresholds from kickback. The latch NMOS are 0.3 um long, because the kit's NMOS conducts several times more at that length near threshold than at 0.13 um. cmp_out is high when det_half is above the selected threshold. A kit sg13g2_inv_16 at the clk pin drives the clock route, and the comparator evaluates while that inverted clock is low, so no other stage lies between the pin and the latch. A 10 um square cap_cmim holds the preamplifier's bias node when a threshold steps. The nets between the self-test blocks and to their pads carry estimated wire loads (design/selftest_wire_load.spice, Metal2 at 0.15 fF/um). From the pin the decision takes 0.633 ns at ss_cold and 2.5 mV of overdrive, against the 0.5 ns that the plan sets (comparator_decision bench in the CI run of 4b9c32b, schematic comparator). doc/notes/comparator_decision_time.md, comparator_wire_load.md and comparator_clock_pin.md record the attempts.
 
 ## Ports
 
