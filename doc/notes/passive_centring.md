@@ -12,16 +12,16 @@ The passives were retuned after the power gate damping of neutralization_margin.
 - The 2f0 trap at the drain tap grew from 2 pF to 3.1 pF (45.3 um square), because the smaller primary lowers the drains' common-mode inductance to the tap from 34 to 22 pH. A scratch AC run of transformer_inter alone puts the common-mode impedance minimum at 20.05 GHz, against 24.7 GHz with the old trap.
 - balun_in's secondary tuning capacitor is 7.5 um square instead of 8.381 um, which puts the S11 minimum at 10.0 GHz at tt.
 
-`signoff sim signoff/hyaxbandpa.toml sparam`, extracted cores, no mismatch:
+`signoff sim signoff/hyaxbandpa.toml sparam --samples 0` on commit 1930b93, whose design is that of the CI run of 4b9c32b, extracted cores:
 
 | Corner | S21 at 10 GHz (dB) | S21 peak (GHz) | S11 minimum (GHz) | S11 from 9.5 to 10.5 GHz, worst (dB) |
 |---|---|---|---|---|
-| tt | 15.97 | 10.0 | 10.0 | -10.53 |
-| ss_hot | 13.26 | 10.0 | 9.8 | -7.51 |
-| ss_cold | 15.34 | 10.0 | 9.7 | -7.15 |
-| ff_cold | 17.53 | 10.0 | 10.2 | -8.03 |
+| tt | 16.43 | 10.0 | 10.0 | -10.53 |
+| ss_hot | 13.74 | 10.0 | 9.8 | -7.52 |
+| ss_cold | 15.81 | 10.0 | 9.7 | -7.16 |
+| ff_cold | 17.99 | 10.0 | 10.2 | -8.06 |
 
-Most of the gain given up (16.73 to 13.26 dB at ss_hot) goes to the damping. The rest goes to the smaller primary, which the driver's compression needed.
+The CI run of 4b9c32b gives the same S21 and S11 to the printed digits. S21 at ss_hot fell from 16.73 dB in the third release (790 ohm of gate damping, the old passives) to 13.74 dB. A scratch run of the same bench on commit 1930b93 with the old passives put back and the 350 ohm damping kept gives 14.81 dB at ss_hot and 17.74 dB at tt, with the S21 peak at 9.5 to 9.6 GHz. About two thirds of the gain given up at ss_hot (1.92 dB) therefore goes to the damping, and the rest (1.07 dB) to the smaller primary, which the driver's compression needed.
 
 ## The input match over the band
 
