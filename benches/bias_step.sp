@@ -28,7 +28,7 @@ xclk off_src clk vdd_chip logic_buffer
 
 .control
 set wr_singlescale
-tran 5p 62n 0 5p
+tran 20p 62n 0 20p
 * pair current: from vdd into the drains through both primary halves
 let drv_id = i(l.xdut.xti.lpri_n) - i(l.xdut.xti.lpri_p)
 let pwr_id = i(l.xdut.xbout.lpri_n) - i(l.xdut.xbout.lpri_p)
