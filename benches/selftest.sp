@@ -56,16 +56,17 @@ cpass pass 0 20f
 cfail fail 0 20f
 cdone done 0 20f
 
-* overrides the configuration's reltol=1e-4, with which one corner took over 20 minutes
+* overrides the configuration's reltol=1e-4, with which one corner took over 20 minutes, and its
+* gear integration: the trapezoidal rule follows the tone in about a third fewer steps
 * (doc/notes/solver_settings.md compares the figures)
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3
 .save v(rf_out) v(cmp_out) v(clk) v(xdut.det_half) v(pass) v(fail) v(done)
 
 .control
 set wr_singlescale
 * d_cosim would lower trtol to 1 for the whole circuit; 7 keeps the step control of every other bench
 set xtrtol=7
-tran 5p 77.5n 0 5p
+tran 10p 77.5n 0 10p
 wrdata top_wave.txt v(rf_out) v(cmp_out) v(clk) v(xdut.det_half) v(pass) v(fail) v(done)
 .endc
 .end

@@ -153,10 +153,10 @@ def test_the_self_test_deck_sets_its_solver_options_after_the_header():
     template = open(os.path.join(ROOT, top_bench.DECK)).read()
     lines = top_bench.whole_circuit_deck(template, ["header.spice", "cells.spice"],
                                          {"trim_v": 0.5, "vth_lo_v": 0.07, "vth_hi_v": 0.24}).splitlines()
-    options = [k for k, line in enumerate(lines) if re.match(r"\.options?\s.*\breltol=1e-3\b", line)]
+    options = [k for k, line in enumerate(lines) if re.match(r"\.options?\s.*\bmethod=trap reltol=1e-3\b", line)]
     assert len(options) == 1
     assert options[0] > lines.index('.include "header.spice"')
-    assert re.search(r"^tran 5p 77\.5n 0 5p$", "\n".join(lines), re.M)
+    assert re.search(r"^tran 10p 77\.5n 0 10p$", "\n".join(lines), re.M)
 
 
 def test_the_self_test_deck_runs_past_done():
