@@ -57,8 +57,8 @@ S12 minimum} -245 -145 0 0 0.2 0.2 {}
 T {Cn at the pair's
 S12 minimum} 140 -145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 360 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 360 0 1 {name=M6 l=0.5u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -40 360 0 0 {name=M7 l=0.5u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 360 0 1 {name=M6 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 360 0 0 {name=M7 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -620 300 -400 300 {}
 N -400 300 -360 300 {}
 N -360 300 -260 300 {}
@@ -86,7 +86,8 @@ C {lab_pin.sym} -120 410 0 1 {name=l3 lab=pgate}
 N -440 360 -460 360 {}
 C {lab_pin.sym} -460 360 0 0 {name=l4 lab=en}
 T {turns the PMOS mirror off} -540 250 0 0 0.2 0.2 {}
-T {PMOS diode, low overdrive for headroom} -320 250 0 0 0.2 0.2 {}
+T {PMOS diode, low overdrive for headroom,
+four 10 um fingers, each one simulated device} -320 250 0 0 0.2 0.2 {}
 T {1:1 copy into the bias diode} 60 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -240 460 0 0 {name=M5 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -260 460 -280 460 {}

@@ -330,7 +330,7 @@ block = ring_right + 4.0
 P_ROW = 8.0
 nmos_devices = [("M9", 2.0 * spec["diode_ng"], 0.13, spec["diode_ng"]), ("R1", 0, 0, 0), ("M4", 20.0, 0.5, 10),
                 ("M3", 2.0, 0.5, 1), ("M10", 2.0, 0.13, 1), ("M12", 0.5, 0.13, 1), ("M5", 10.0, 0.13, 5)]
-pmos_devices = [("M7", 40.0, 0.5, 20), ("M6", 40.0, 0.5, 20), ("M8", 2.0, 0.13, 1), ("M11", 1.0, 0.13, 1)]
+pmos_devices = [("M7", 40.0, 0.5, 4), ("M6", 40.0, 0.5, 4), ("M8", 2.0, 0.13, 1), ("M11", 1.0, 0.13, 1)]
 term = {}
 x = block
 for name, w, l, ng in nmos_devices:
@@ -371,7 +371,7 @@ for xn in ntaps:
     pcell("ntap1", {"w": "1u", "l": "2u"}, xn, P_ROW)
     box("Metal1", xn + 0.35, P_ROW - 1.25, xn + 0.65, P_ROW + 0.2)
     via_pad(xn + 0.5, P_ROW - 1.05, "Metal1", "Metal2")
-box("NWell", block - 2.8, P_ROW - 0.31, pmos_end + 0.3, P_ROW + 2.31)
+box("NWell", block - 2.8, P_ROW - 0.31, pmos_end + 0.3, P_ROW + max(w / ng for _, w, _, ng in pmos_devices) + 0.31)
 label("Metal2", "vdd", block - 1.0, P_ROW - 1.05)
 
 # signal nets on the Metal3 tracks between the rows
