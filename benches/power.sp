@@ -15,10 +15,10 @@ xdut rf_in rf_out vdd_chip 0 iref_drv iref_pwr en_drv en_pwr det_trim det_out
 xsup vdd_chip supply_wire
 xpins iref_drv iref_pwr det_trim det_out vth_lo vth_hi static_pins
 
-* source EMF envelope in dBm available: -30 for 2 ns, a 1 ns climb to -5, then -4 to 0 in 1 dB
+* source EMF envelope, in dBm available: -30 for 2 ns, a 1 ns climb to -5, then -4 to 0 in 1 dB
 * steps and 2, each reached in 0.3 ns. The power pair's gate tap dips at every rise and recovers
-* with about 2 ns, most after the climb, so -5 is held 4 ns and every later level 2 ns.
-* meas/power_post.py measures the last 5 cycles of each level and reports how far they still drift.
+* with a time constant of about 2 ns, from the climb most of all, so -5 is held 4 ns and every
+* later level 2 ns. meas/power_post.py measures the last 5 cycles of each level.
 venvelope envelope 0 pwl(0 {emf(-30)} 2n {emf(-30)}
 + 3n {emf(-5)} 7n {emf(-5)}
 + 7.3n {emf(-4)} 9.3n {emf(-4)}
