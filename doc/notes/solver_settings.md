@@ -53,6 +53,110 @@ The model bench's levels stay at reltol 1e-4 and 1 ps steps. Two settings were t
 
 The margin of gain_error_db is 0.42 dB at tt and ss_cold, so a tenth is 0.042 dB. With 2 ps steps the ss_cold figure moved by 0.037 dB, too close to that to keep, and at ff_cold, where the figure is 0.163 dB, a tenth of the margin is only 0.034 dB. The phase agreement, a reported row, grew four times. The likely cause is the bench's method. The lowest table point is the .ac gain, and every other point a transient whose numerical gain and phase error grows with the step, so the model's first midpoint mixes an exact and a biased value. reltol 1e-3 at 1 ps moves nothing but saves only 5 %, because the 1 ps limit and not the error control sets the step.
 
-## Power and cm_stability benches
+## Self-test decks on the trapezoidal rule
 
-Both are left at reltol 1e-4 with their own step limits (1 ps and 2 ps). The power bench took 1042 s at tt (op1db_dbm 13.044, driver_comp_db 0.302). Its dr2_driver_compression row is still missed at ss_hot (0.574 dB against 0.5), where a tenth of the margin is 0.007 dB, and its r3_op1db_in_detector_range row leaves 0.21 dB at ff_cold (a tenth is 0.021 dB). The model bench above shows that the step limit, not reltol, sets the time of a bench like this one, and a larger step moved a gain ratio by several hundredths of a dB there. Checking a larger step against those margins needs fresh old and new runs at all four corners, which were not made. cm_stability took 974 s at tt (its run at 1.32 V beside it). Its tone figures are the difference of two runs with and without a 2.5 mV kick, which a looser reltol could blur, and no ss_cold run was made to check it. Its rows keep wide margins (pwr_cm_decay_tone 0.017 against 0.1 at tt), so it is the next candidate.
+The self-test decks now integrate with the trapezoidal rule and a 10 ps step limit (`.option method=trap reltol=1e-3`, `tran 10p 77.5n 0 10p`), in place of gear at 5 ps. At reltol 1e-3 the truncation-error control, not the step limit, sets the step once the tone reaches the power pair, and the trapezoidal rule's smaller error constant lets it take longer steps on the tone. The railed run keeps its 20 ps steps. Figures from `signoff sim signoff/hyaxbandpa.toml top --corner C --samples 0`, extracted cores, old deck on commit 1930b93 and new deck on 66dc636 (same design):
+
+| Figure (row) | Corner | Old | New | Margin | Tenth |
+|---|---|---|---|---|---|
+| pout_dbm (main_function), dBm | tt | 13.684 | 13.676 | 5.68 | 0.57 |
+| pout_dbm (main_function), dBm | ss_cold | 12.938 | 12.965 | 4.94 | 0.49 |
+| vth_hi_headroom_mv (r9_vth_hi_headroom), mV | tt | 49.226 | 49.233 | 29.2 | 2.9 |
+| vth_hi_headroom_mv (r9_vth_hi_headroom), mV | ss_cold | 56.291 | 56.293 | 36.3 | 3.6 |
+| cmp_lo_ok, cmp_hi_ok, seq_pass, seq_fail, seq_done | tt, ss_cold | 1, 1, 1, 0, 1 | 1, 1, 1, 0, 1 | | |
+| railed_hi_ok, railed_seq_fail | tt, ss_cold | 1, 1 | 1, 1 | | |
+
+The saturated half level, which the comparator's answers rest on, moved from 0.18028 to 0.17953 V at tt and from 0.16005 to 0.16098 V at ss_cold, against 38 mV or more to the nearer threshold. At ff_cold the new deck gives 14.572 dBm and 40.92 mV of headroom (40.9 in the CI run of 4b9c32b), and selftest_below and selftest_above at ss_cold give pass 0, fail 1 and done 1 with the half level 38 mV below the lower threshold of the window above it and 88 mV above the upper threshold of the window below it.
+
+Two full tester's-window decks at tt, run side by side with `rusage` (scratch copies of the run folder of 1930b93): gear at 5 ps took 253.5 s, 32336 time points (8360 of them rejected) and 106250 iterations; trapezoidal at 10 ps took 205.2 s, 24329 time points (8205 rejected) and 83064 iterations. So the deck takes about a fifth less time. Gear of order 3 or 4 gave no fewer points, and gear with reltol 2e-3 or trtol 14 lowered the half level by 8 to 9 mV for a similar saving, so neither was kept.
+
+## Bias step bench
+
+bias_step carries no tone, so its step limit is 20 ps instead of 5 ps (`signoff sim ... bias_step`, extracted cores, commit 1930b93 against d250a64):
+
+| Figure (row) | Corner | Old (ns) | New (ns) | Old time (s) | New time (s) |
+|---|---|---|---|---|---|
+| drv_settle_ns, pwr_settle_ns (dr9) | tt | 9.9572, 10.277 | 9.9568, 10.276 | 62 | 20 |
+| drv_settle_ns, pwr_settle_ns (dr9) | ss_cold | 12.211, 12.647 | 12.211, 12.647 | 75 | 54 |
+| drv_settle_ns, pwr_settle_ns (dr9) | ss_hot | 12.258, 12.528 | 12.257, 12.527 | 150 | 28 |
+| drv_settle_ns, pwr_settle_ns (dr9) | ff_cold | 8.1863, 8.5219 | 8.1859, 8.5214 | 61 | 21 |
+
+The margin at ss_cold is 3.35 ns, and the figures moved by 1 ps or less.
+
+## Power bench
+
+The power bench is now one transient of 20.8 ns. Before, it ran sixteen 4 ns transients from -30 to +2 dBm, each from its own operating point. The source EMF is a 10 GHz sine whose amplitude follows a PWL envelope, and the envelope steps through -30 dBm, -5 to 0 dBm in 1 dB steps and +2 dBm (available power). Each change of level is a linear ramp of 0.3 ns (three cycles). -30 dBm is held for 2 ns from the operating point, the climb from -30 to -5 dBm takes 1 ns and -5 dBm is then held for 4 ns. Every later level is held for 2 ns. meas/power_post.py finds the levels in the saved envelope and measures the last 5 cycles of each. The solver settings stay as they were (reltol 1e-4 from the configuration, 1 ps step limit), so the time comes from the shorter sweep alone and no looser setting was tried.
+
+### Levels
+
+Every figure except the two peaks is interpolated between the two levels around the 1 dB point. These lie at -4 and -3 dBm at ff_cold, -3 and -2 dBm at tt and ss_cold, and -1 and 0 dBm at ss_hot. The new sweep keeps the old 1 dB grid there, so the interpolation is the same as before. PAE peaks at -3 to 0 dBm and the drain voltage at +2 dBm, both inside the sweep. The levels from -20 to -6 dBm served no figure and are gone. -5 dBm stays as one level of room below the lowest bracket, and the post script fails if the 1 dB point ever falls between levels more than 1 dB apart. The measured window is 5 cycles instead of 10. A settled periodic wave gives the same figures over either, and the shorter window sits later in the hold. vds_peak_v is the largest drain voltage over the measured window of each level. Before, it was taken over the last 2 ns of each 4 ns run, which still held part of the start-up.
+
+### Settling
+
+Two things settle slowly after the drive rises (scratch runs of the stepped source at ss_hot and tt). The power pair's gate tap dips and comes back with a time constant of about 1.9 ns, and the supply current overshoots by about 0.7 % and rings back within about 2 ns (1 nH of supply wire against the 80 pF decoupling). At ss_hot a 1 dB step dipped the tap by about 2 mV and the climb from -30 dBm by about 8 mV, which is why -5 dBm is held longer.
+
+The old runs from an operating point were not fully settled either. A single 0 dBm run of 12 ns at ss_hot (scratch copy of the old deck's run folder) gave 0.022 dB more gain and 0.013 dB more driver gain over its last nanosecond than over the 3 to 4 ns window that the old bench measured. The stepped sweep starts each level from the level below rather than from the operating point, so after 2 ns its levels are nearer their final values than the old runs were after 4 ns. With every hold stretched to 4 ns (scratch runs of the stepped source), the figures moved on in the same direction as from the old deck to the new one, and by less:
+
+| Figure, corner | Old deck | New deck | Holds of 4 ns |
+|---|---|---|---|
+| op1db_dbm, ff_cold | 13.8856 | 13.8917 | 13.8948 |
+| driver_comp_db, ff_cold | -0.2074 | -0.2044 | -0.2024 |
+| op1db_dbm, ss_hot | 11.9390 | 11.9622 | 11.9699 |
+| driver_comp_db, ss_hot | 0.4346 | 0.4294 | 0.4268 |
+
+The ss_hot run with 4 ns holds climbed to -6 dBm and held -6 to 0 dBm in 1 dB steps and +2 dBm, so its sweep has one level more than the bench.
+
+The bench prints how far each level still moves. level_drift_db, driver_drift_db and supply_drift_pct are the largest changes, over all levels, of the amplifier's gain, the driver's gain and the supply power when the measured window is moved 5 cycles earlier. The supply figure mostly shows the end of the ringing and overstates the error that is left. With every hold stretched to 4 ns at ff_cold, the supply power of the levels from -4 to +2 dBm rose by only 0.07 to 0.14 %, which moves PAE by less than 0.05 percentage points. The post script fails when either gain moves by more than 0.02 dB or the supply power by more than 1 %.
+
+| Corner | level_drift_db | driver_drift_db | supply_drift_pct |
+|---|---|---|---|
+| tt | 0.0039 | 0.0011 | 0.58 |
+| ss_cold | 0.0053 | 0.0025 | 0.48 |
+| ss_hot | 0.0074 | 0.0028 | 0.55 |
+| ff_cold | 0.0035 | 0.0015 | 0.61 |
+
+### Comparison
+
+Every figure comes from `signoff sim signoff/hyaxbandpa.toml power --corner C --samples 0` on the extracted cores. The old deck ran on commit 1930b93 and the new one on commit a206323, with the same design. The old tt figures are those of the side-by-side run in the time table below, and equal an earlier run of the same day to every printed digit. The side-by-side runs at ss_cold repeated the separate ones exactly, old and new. Commit 435522f, which followed, changed only a comment in the deck.
+
+| Figure (row) | Corner | Old | New | Margin | Tenth |
+|---|---|---|---|---|---|
+| op1db_dbm (op1db, r3_op1db_in_detector_range), dBm | tt | 13.1251 | 13.1379 | 0.875 | 0.087 |
+| pae_op1db_pct (pae_op1db), % | tt | 30.074 | 30.103 | 20.07 | 2.01 |
+| pae_peak_pct (pae_peak), % | tt | 30.142 | 30.168 | 12.14 | 1.21 |
+| driver_comp_db (dr2_driver_compression), dB | tt | 0.06456 | 0.06498 | 0.435 | 0.044 |
+| vd_drop_mv (dr10_drain_drop), mV | tt | 19.968 | 19.978 | 10.03 | 1.00 |
+| vdd_20g_mv (r8_vdd_ripple_20g), mV | tt | 14.564 | 14.496 | 15.44 | 1.54 |
+| op1db_dbm (op1db, r3_op1db_in_detector_range), dBm | ss_cold | 12.4283 | 12.4474 | 1.572 | 0.157 |
+| pae_op1db_pct (pae_op1db), % | ss_cold | 30.927 | 30.939 | 20.93 | 2.09 |
+| driver_comp_db (dr2_driver_compression), dB | ss_cold | 0.18298 | 0.17898 | 0.317 | 0.032 |
+| vd_drop_mv (dr10_drain_drop), mV | ss_cold | 18.505 | 18.537 | 11.49 | 1.15 |
+| vdd_20g_mv (r8_vdd_ripple_20g), mV | ss_cold | 13.678 | 13.556 | 16.32 | 1.63 |
+| driver_comp_db (dr2_driver_compression), dB | ss_hot | 0.43463 | 0.42944 | 0.0654 | 0.0065 |
+| op1db_dbm (r3_op1db_in_detector_range), dBm | ff_cold | 13.8856 | 13.8917 | 0.114 | 0.011 |
+
+The margin of op1db_dbm is the one to the 14 dBm of r3_op1db_in_detector_range, the nearer of its two limits, and pae_peak is set at tt only. Every row on the bench is met at all four corners with the new deck. The other rows at ss_hot and ff_cold keep wide margins and also moved by less than a tenth of them, for example op1db_dbm at ss_hot from 11.939 to 11.962 dBm and pae_op1db_pct at ff_cold from 30.248 to 30.303 %.
+
+The reported rows have no limit:
+
+| Figure (row) | tt old, new | ss_cold old, new | ss_hot old, new | ff_cold old, new |
+|---|---|---|---|---|
+| vds_peak_v (vds_peak), V | 2.4375, 2.4386 | 2.2109, 2.2123 | 2.1031, 2.1048 | 2.7183, 2.7197 |
+| vds_op1db_v (r8_vds_op1db), V | 2.2756, 2.2771 | 2.0573, 2.0594 | 1.9969, 1.9995 | 2.5203, 2.5209 |
+| pwr_cm_20g_mv (r8_power_drain_cm_20g), mV | 52.914, 52.617 | 55.756, 55.187 | 58.408, 57.886 | 54.086, 53.951 |
+
+### Time
+
+| Runs | Corner | Old time (s) | New time (s) | Old points | New points |
+|---|---|---|---|---|---|
+| side by side | tt | 438 | 150 | 64418 | 20993 |
+| side by side | ss_cold | 708 | 217 | 64565 | 21084 |
+| separate | ss_hot | 399 | 167 | 64199 | 20864 |
+| separate | ff_cold | 434 | 173 | 64737 | 21179 |
+
+The timepoints fall to a third, because the 1 ps limit sets the step in both decks, and the time per point is about the same (6.8 and 7.1 ms at tt, 11.0 and 10.3 ms at ss_cold). The side-by-side runs took 34 % (tt) and 31 % (ss_cold) of the old time. Every run had other simulations of the shared machine beside it, so the times compare only roughly. The side-by-side pairs started together, and the new run of each finished first and left the old one with a little less company.
+
+## cm_stability bench
+
+cm_stability keeps reltol 1e-4 and its 2 ps step limit in this release. A shorter deck (both pairs kicked at once, the quiet run at a larger step) was being compared when this release was cut, and is not part of it.
+
