@@ -6,7 +6,8 @@ specification, the plan and the locked limits, and who worked concrete cases
 through it by hand. A second review of the plan added cases R1 to R6, and a
 review of the first release, with its sign-off repeated at crossings of the
 specification's ranges, added R7 to R12, and a review of the third release
-added R13 to R17. Each
+added R13 to R18. A review of the fourth release added R19 to R24, R30 and
+R31, and a review of the neutralization-trim plan R25 to R29. Each
 finding below gives the failing case, its severity, the fix that the design
 now carries and the bench or row that covers it. Bench and row names are those
 of ``signoff/hyaxbandpa.toml``. A figure given for the extracted cores
@@ -326,3 +327,108 @@ comes from the ``.ci/run`` of commit 2bbae9d for DR1 to R12 and of commit
        measured figures.
      - ``neutralization`` prints the over-neutralization on the
        multi-finger card; ``make device-cgd``.
+   * - R18
+     - In 100 mismatch samples at tt the detector's zero level sat two standard
+       deviations above the floor of its output stage, and three samples
+       read 3.7 to 6.7 dB off at -5 dBm.
+     - major
+     - Open, for the sixth release: detector_mismatch trims each sample as the
+       tester does, and the zero gets four standard deviations of
+       margin.
+     - a zero-margin row over the samples (planned).
+   * - R19
+     - The kit's other descriptions of the pairs' fingers (the multi-finger
+       card, one device a finger with pre_layout = 1) make the amplifier
+       oscillate at some corner, although the r13 rows pass.
+     - critical
+     - Open, for the seventh release: a mask-programmable neutralization
+       setting for each description.
+     - a bracket bench with a row for each description (planned).
+   * - R20
+     - sparam_margin's negative crossed capacitor says nothing about the common
+       mode of a larger Cgd.
+     - minor
+     - Open, for the seventh release.
+     - cm_stability with each description at the crossings (planned).
+   * - R21
+     - detector_step holds det_trim at 0.6 V, which no trimmed part has. At the
+       ff trim, ff process, 85 C and 1.08 V the half node settles in
+       10.76 ns.
+     - major
+     - Open, for the sixth release: the step bench takes each process's own
+       trim, and the detector is mended until it settles within 10 ns
+       there.
+     - detector_settle and crossing_detector_settle_hot at the own trim
+       (planned).
+   * - R22
+     - passive_centring.md gave S21 figures of the 306 ohm run for the landed
+       design.
+     - minor
+     - Closed: the note gives the sparam figures of the landed design and
+       splits the gain lost at ss_hot between the damping (1.92 dB) and
+       the centring (1.07 dB) with a run on the old passives.
+     - doc/notes/passive_centring.md; ``sparam``.
+   * - R23
+     - CI on a two-core machine took 7632 s on commit 1930b93, over its two-
+       hour limit.
+     - critical for the project
+     - The power bench is one stepped transient, the self-test decks use the
+       trapezoidal rule at a 10 ps step limit, bias_step a 20 ps limit,
+       and the cores' bias mirrors are drawn in wide fingers, so each
+       whole-circuit run evaluates 64 fewer devices
+       (doc/notes/solver_settings.md, doc/notes/mirror_fingers.md). The
+       shorter cm_stability and model decks are not in this release. The
+       two-core time was not measured on this release.
+     - ``.ci/run`` prints its wall time with its core count against 4500 s;
+       open until a two-core run is measured.
+   * - R24
+     - The power pair's peak drain-source voltage reaches 2.72 V over the sweep
+       at ff_cold and up to 2.93 V into a 3:1 VSWR, against the process
+       specification's 2.0 V minimum breakdown.
+     - major (reliability, reported)
+     - Open, for the band release: a VSWR record from a make target and
+       absolute maximum ratings in the datasheet.
+     - the vds rows at every corner (reported).
+   * - R25
+     - A MOS switch cannot set a segment of the power pair's Cn from a pin at
+       the gate-tap level.
+     - critical
+     - Open, for the seventh release: the setting is mask-programmable.
+     - each setting's drawn variant through DRC and lvs (planned).
+   * - R26
+     - R19 emulated each description with equal changes of Cgd and Cgs, where
+       the kit moves Cgs the other way.
+     - major
+     - Open, for the seventh release: the descriptions are applied inside a
+       copy of the extracted netlist.
+     - the bracket bench (planned).
+   * - R27
+     - A measured part cannot show which setting it needs without dividing out
+       the lot's MIM value.
+     - major
+     - Open, for the seventh release.
+     - a datasheet procedure with a worked example (planned).
+   * - R28
+     - The band needs a finer neutralization step than three settings 17 to 23
+       % apart.
+     - major (for the seventh release)
+     - Open, for the seventh release.
+     - the bracket's printout of stable settings (planned).
+   * - R29
+     - The over-neutralization on the multi-finger card is about 20 % with
+       Magic's wiring counted, not 30 %.
+     - minor
+     - Open, for the seventh release.
+     - the neutralization bench's card rows with wiring (planned).
+   * - R30
+     - The detector's reading error at the crossings of slow transistors with
+       fast passives is 3.24 dB, and 1.75 dB the other way.
+     - major
+     - Open, for the sixth release.
+     - detector_error at both crossed cases (planned).
+   * - R31
+     - OP1dB at the high-supply crossings (14.04 and 14.10 dBm) lies above the
+       14 dBm to which the detector is judged.
+     - minor
+     - Open, for the sixth release.
+     - the detector's sweep to 15 dBm and a high-supply row (planned).
