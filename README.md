@@ -2,7 +2,7 @@
 
 hyaxbandpa is the 10 GHz transmit power amplifier of a wearable Doppler radar, designed at transistor level on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rppd) and run from a single 1.2 V rail (1.08 to 1.32 V, -20 to 85 C). A single-ended 50 ohm input is split by an input balun, amplified by two capacitively neutralized differential common-source stages, and recombined by an output balun into a 50 ohm load. A square-law detector on the output gives the production tester a DC level, and a clocked comparator checks that level against one of two tester thresholds, so that output power can be screened without an RF probe.
 
-This is the fourth release. The specification was completed in the third, and every binding row is simulated with both neutralized cores drawn in KLayout and extracted, at the typical, slow and fast corners. This release gives the amplifier margin against its neutralization being wrong (Cn 10 % over or 15 % under), settles which device description the design is judged on and makes the schematics describe the pairs finger by finger as drawn, re-centres the lumped passives on the extracted cores, times the comparator from its clk pin, and cuts CI's time. The detector, the threshold selector and the comparator stay schematics with estimated wire loads. A self-test sequencer in SystemVerilog runs the tester's window check. It has its own self-checking testbench and reset test in Icarus, goes through the kit's stock OpenROAD flow, and runs inside the whole-circuit ngspice run at every corner through d_cosim. A real-number SystemVerilog model of the amplifier and its detector, with tables made at each corner from transistor runs, serves chip-level simulation. doc/datasheet.md is the datasheet.
+This is the fifth release. The specification was completed in the third, and every binding row is simulated with both neutralized cores drawn in KLayout and extracted, at the typical, slow and fast corners. The fourth release gave the amplifier margin against its neutralization being wrong (Cn 10 % over or 15 % under), settled which device description the design is judged on, re-centred the lumped passives on the extracted cores and timed the comparator from its clk pin. This release cuts the simulation time of CI, which a two-core machine must fit into its two-hour limit: the power bench runs its sweep as one stepped transient, the self-test decks integrate with the trapezoidal rule, the bias step deck takes longer steps, and both cores draw their bias mirrors in wide fingers, so that every whole-circuit run evaluates 64 fewer transistors (doc/notes/solver_settings.md, doc/notes/mirror_fingers.md). The detector, the threshold selector and the comparator stay schematics with estimated wire loads. A self-test sequencer in SystemVerilog runs the tester's window check. It has its own self-checking testbench and reset test in Icarus, goes through the kit's stock OpenROAD flow, and runs inside the whole-circuit ngspice run at every corner through d_cosim. A real-number SystemVerilog model of the amplifier and its detector, with tables made at each corner from transistor runs, serves chip-level simulation. doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -19,6 +19,8 @@ rf_in --> [1:2, Q 10] --> [class A pair, Cn] --> [2:2, Q 10] ------> [class AB p
 ```
 
 ## Results
+
+The figures of this section come from the CI run of commit 4b9c32b, the last one made with the cores' former 2 um mirror fingers and the former power, self-test and bias step decks. In this release the pair currents fell by 0.4 to 1.1 % with the wide mirror fingers, S21 at ss_hot from 13.74 to 13.62 dB, and the driver's compression at ss_hot from 0.435 to 0.416 dB on the stepped power sweep (`signoff sim` runs on commits f34eba1 and 1397994, extracted cores, doc/notes/mirror_fingers.md). This release as a whole had not finished a CI run when it was cut.
 
 One `.ci/run` of commit 4b9c32b in a fresh clone, with an empty HOME, on 8 cores, ended SIGNOFF OPEN with exit 0 in 3475 s. driver_core and power_core each end SIGNOFF PASS on their own configurations (DRC, LVS, extraction and the isolation of the pair alone). In that run both cores are simulated as Magic extracts them (capacitance only), the detector, threshold_select, comparator and the kit's standard cells as schematics, and the sequencer as RTL in Icarus. The sign-off table labels the top level's netlist "schematic", but its cells.spice carries both cores as extracted by Magic. doc/datasheet.md gives every row at every corner. The table below gives the worst corner of the main rows from the same run.
 
@@ -86,7 +88,7 @@ signoff/pending lists everything that is not met or not built, and CI prints it.
 - The comparator is specified at 2.5 mV of overdrive, and at 2.0 mV it made wrong decisions at several corners in the runs of doc/notes/comparator_wire_load.md, with the comparator of the third release. The headroom row for vth_hi covers it with 20 mV.
 - The detector device is 1 um long and is simulated with the quasi-static model. A scratch comparison with the non-quasi-static model, recorded in its note, showed 4 to 14 % more rectification, rising with temperature (doc/notes/detector_quasi_static_model.md).
 - The model holds the gain flat above its last table point (4.5 dBm in) and leaves out the bias settling after an enable (doc/notes/model.md, doc/notes/model_records.md).
-- CI took 3475 s on 8 cores in the run above, against the 30-minute aim, so it is 28 minutes over. A second run, of commit 2adcdcf (documents and the bench order in the configuration changed), took 3584 s and gave the same values.csv. The benches took 2865 s and the planted faults, which signoff runs one after another, 566 s. The benches keep every row at its corners and add up to about 370 run-minutes. The twelve self-test decks now run at reltol = 1e-3 with 5 ps steps (doc/notes/solver_settings.md) and take 8 to 17 minutes each instead of 20 to 39. Most of the rest is the power bench (15 to 23 minutes a corner), cm_stability (13 to 23 minutes a run, five runs) and the model bench (10 to 15 minutes a corner, and once more at tt for the power_mirror_ratio fault). Their settings stay, because a looser step moved the model's gain error by most of a tenth of its margin, and dr2_driver_compression and r3_op1db_in_detector_range leave the power bench almost no room (doc/notes/solver_settings.md). cm_stability is the next candidate. On a machine with fewer cores CI takes correspondingly longer.
+- CI on a two-core machine took 7632 s on commit 1930b93 (`taskset -c 0,1 .ci/run` in a fresh clone with an empty HOME), over its two-hour limit, led by cm_stability (48.9 CPU-minutes), power (45.0), top (36.5), model (30.5) and the two other self-test decks (51.0). This release takes the power bench to about a third of its time (150 s instead of 438 s at tt, side by side), the self-test decks to about four fifths (205 s instead of 254 s for the tester's window at tt, side by side) and bias_step to a third, and every whole-circuit run is about 16 % faster with the wide mirror fingers. The two-core time of this release was not measured, so it is not known whether CI now lands within 75 minutes on two cores. cm_stability and the model bench keep their decks, and a shorter deck for each is the next step (doc/notes/solver_settings.md).
 
 ## Design
 
@@ -102,7 +104,7 @@ The passives were re-centred on the extracted cores in the fourth release. trans
 
 ### Bias
 
-Each core takes the 50 uA bench reference into a long-channel diode, scales it up ten times into a PMOS mirror, and copies it into a bias diode that is a fixed fraction of the pair (1/8 for the driver, 1/5.7 for the power pair). The ratio was set from a DC sweep with the pair's drains at vdd, because the pair sits at a higher drain voltage than its diode. The bias reaches the secondary's center tap through about 540 ohm of rppd, and the tap is decoupled by 1.5 pF behind 10 ohm. With the enable low the PMOS mirror is switched off, the bias diode is pulled to vss and the reference still flows through its own diode.
+Each core takes the 50 uA bench reference into a long-channel diode, scales it up ten times into a PMOS mirror (two devices of four 10 um fingers, since the fifth release), and copies it into a bias diode that is a fixed fraction of the pair (1/8 for the driver, 1/5.7 for the power pair). The ratio was set from a DC sweep with the pair's drains at vdd, because the pair sits at a higher drain voltage than its diode. The bias reaches the secondary's center tap through about 540 ohm of rppd, and the tap is decoupled by 1.5 pF behind 10 ohm. With the enable low the PMOS mirror is switched off, the bias diode is pulled to vss and the reference still flows through its own diode.
 
 ### Layout
 
@@ -185,7 +187,7 @@ make device-cgd     # gate-drain capacitance of one pair side in each of the kit
 make plots RUN=...  # the datasheet's curves from the last signoff run
 ```
 
-`make check` is what CI runs (.ci/run installs what it can, checks the rest, and prints the wall time against the 30-minute aim). To run one bench at one corner while designing, use `signoff sim signoff/hyaxbandpa.toml BENCH --corner tt`.
+`make check` is what CI runs (.ci/run installs what it can, checks the rest, and prints its wall time and core count against 75 minutes on two cores and the specification's 30-minute aim). To run one bench at one corner while designing, use `signoff sim signoff/hyaxbandpa.toml BENCH --corner tt`.
 
 ## Layout of the repository
 
