@@ -20,7 +20,7 @@ rf_in --> [1:2, Q 10] --> [class A pair, Cn] --> [2:2, Q 10] ------> [class AB p
 
 ## Results
 
-The figures of this section come from the CI run of commit 4b9c32b, the last one made with the cores' former 2 um mirror fingers and the former power, self-test and bias step decks. In this release the pair currents fell by 0.4 to 1.1 % with the wide mirror fingers, S21 at ss_hot from 13.74 to 13.62 dB, and the driver's compression at ss_hot from 0.435 to 0.416 dB on the stepped power sweep (`signoff sim` runs on commits f34eba1 and 1397994, extracted cores, doc/notes/mirror_fingers.md). This release as a whole had not finished a CI run when it was cut.
+The figures of this section come from the CI run of commit 4b9c32b, the last one made with the cores' former 2 um mirror fingers and the former power, self-test and bias step decks. In this release the pair currents fell by 0.4 to 1.1 % with the wide mirror fingers, S21 at ss_hot from 13.74 to 13.62 dB, and the driver's compression at ss_hot from 0.435 to 0.416 dB on the stepped power sweep (`signoff sim` runs on commits f34eba1 and 1397994, extracted cores, doc/notes/mirror_fingers.md). One `.ci/run` of commit 1397994, whose benches, design and tests are those of this release, in a fresh clone with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0 in 1157 s. driver_core and power_core end SIGNOFF PASS, 79 of 80 rows are met (only dr7_decision_time, which is pending), all four planted faults are caught (273 s), and every row of the table below is still met at every corner (S21 at ss_hot 13.62 dB, OP1dB 11.99 to 13.90 dBm, the driver's compression 0.416 dB at ss_hot). The benches' runs in that run span 106 minutes summed, led by cm_stability (25.0), top (16.0), model (15.3), the two other self-test decks (21.4) and power (9.6). The later commits change documents only.
 
 One `.ci/run` of commit 4b9c32b in a fresh clone, with an empty HOME, on 8 cores, ended SIGNOFF OPEN with exit 0 in 3475 s. driver_core and power_core each end SIGNOFF PASS on their own configurations (DRC, LVS, extraction and the isolation of the pair alone). In that run both cores are simulated as Magic extracts them (capacitance only), the detector, threshold_select, comparator and the kit's standard cells as schematics, and the sequencer as RTL in Icarus. The sign-off table labels the top level's netlist "schematic", but its cells.spice carries both cores as extracted by Magic. doc/datasheet.md gives every row at every corner. The table below gives the worst corner of the main rows from the same run.
 
@@ -88,7 +88,7 @@ signoff/pending lists everything that is not met or not built, and CI prints it.
 - The comparator is specified at 2.5 mV of overdrive, and at 2.0 mV it made wrong decisions at several corners in the runs of doc/notes/comparator_wire_load.md, with the comparator of the third release. The headroom row for vth_hi covers it with 20 mV.
 - The detector device is 1 um long and is simulated with the quasi-static model. A scratch comparison with the non-quasi-static model, recorded in its note, showed 4 to 14 % more rectification, rising with temperature (doc/notes/detector_quasi_static_model.md).
 - The model holds the gain flat above its last table point (4.5 dBm in) and leaves out the bias settling after an enable (doc/notes/model.md, doc/notes/model_records.md).
-- CI on a two-core machine took 7632 s on commit 1930b93 (`taskset -c 0,1 .ci/run` in a fresh clone with an empty HOME), over its two-hour limit, led by cm_stability (48.9 CPU-minutes), power (45.0), top (36.5), model (30.5) and the two other self-test decks (51.0). This release takes the power bench to about a third of its time (150 s instead of 438 s at tt, side by side), the self-test decks to about four fifths (205 s instead of 254 s for the tester's window at tt, side by side) and bias_step to a third, and every whole-circuit run is about 16 % faster with the wide mirror fingers. The two-core time of this release was not measured, so it is not known whether CI now lands within 75 minutes on two cores. cm_stability and the model bench keep their decks, and a shorter deck for each is the next step (doc/notes/solver_settings.md).
+- CI on a two-core machine took 7632 s on commit 1930b93 (`taskset -c 0,1 .ci/run` in a fresh clone with an empty HOME), over its two-hour limit, led by cm_stability (48.9 CPU-minutes), power (45.0), top (36.5), model (30.5) and the two other self-test decks (51.0). This release takes the power bench to about a third of its time (150 s instead of 438 s at tt, side by side), the self-test decks to about four fifths (205 s instead of 254 s for the tester's window at tt, side by side) and bias_step to a third, and every whole-circuit run is about 16 % faster with the wide mirror fingers. The two-core time of this release was not measured. The CI run of 1397994 took 1157 s on 8 cores, against 3475 s for 4b9c32b, but that run was on another, slower machine, so the two cannot be compared directly, and half of its 106 summed run-minutes (about 53 minutes, plus the faults) is only an estimate of the two-core time on this machine. cm_stability and the model bench keep their decks, and a shorter deck for each is the next step (doc/notes/solver_settings.md).
 
 ## Design
 
