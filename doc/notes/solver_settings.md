@@ -158,5 +158,5 @@ The timepoints fall to a third, because the 1 ps limit sets the step in both dec
 
 ## cm_stability bench
 
-cm_stability keeps reltol 1e-4 and its 2 ps step limit in this release. A shorter deck (both pairs kicked at once, the quiet run at a larger step) was being compared when this release was cut, and is not part of it.
+cm_stability keeps reltol 1e-4 and its 2 ps step limit in this release. A shorter deck was compared on branch speed_cm (commit b4bcfda, `signoff sim` on the extracted cores) and is not part of this release, because its tone figure of the power pair moves by more than a tenth of its margin: pwr_cm_decay_tone reads 0.00038 at tt and 0.00049 at ss_cold against 0.01939 and 0.024306 with today's deck. That deck kicks each pair at 3 ns in a 13 ns run of its own, lets the quiet runs' step follow the ringing up to 20 ps, and runs the tone runs at a fixed 4 ps step, and takes about a quarter of today's time (93 s against 359 s at tt, 137 s against 552 s at ss_cold, each with its 1.32 V run). Its runs suggest that most of today's tone figure is solver residue: the kicked and unkicked runs take different time points after the kick, and the unkicked run's period average on the power drains still swings by 296 uV late in the run, against a late response of 8 to 27 uV. With fixed steps the swing falls to 1 to 2.5 uV and the figure agrees at 1, 2 and 4 ps (0.00040, 0.00047, 0.00038 at tt). Kicking both pairs at once was rejected, because a kick into one pair moves the other pair's drains by a third to a half of its own swing. Whether the tone rows should move to the fixed-step deck is open.
 
