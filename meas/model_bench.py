@@ -30,11 +30,18 @@ COMPRESSION_DB = 0.1
 # the detector is judged from -5 dBm of output power up
 DETECTOR_FLOOR_DBM = -5.0
 
-# each level starts from its own operating point; 2.5 ns settles within 0.01 dB at tt
-LEVEL_STOP = 2.5e-9
+# The levels of one state run as one transient whose tone steps up from level to level at a zero
+# crossing. The first level starts from the operating point and is held longer. The supply wire's
+# 1 nH against the on-chip decoupling settles with about 0.4 ns after each step in supply current,
+# so a level is measured only over its last CYCLES.
+FIRST_HOLD = 1.6e-9
+LEVEL_HOLD = 1.5e-9
 LEVEL_STEP = 1e-12
-CYCLES = 10
-DRIFT_WINDOW = 0.5e-9
+CYCLES = 3
+DRIFT_WINDOW = 0.3e-9
+# midpoints compared at every corner so far, which the sweep therefore carries between its table
+# points; a compared level beyond these gets a transient of its own
+SWEEP_MIDPOINTS_DBM = (-24.0, -3.0, 0.0, 3.0)
 REFERENCES_A = 100e-6
 
 # detector step for the settling time constant, and the tolerance that defines it
@@ -59,9 +66,43 @@ def level_point(t, source, out, supply_current):
 
 def level_drift_db(t, source, out):
     """Gain over the last CYCLES less the gain over the same span ending DRIFT_WINDOW earlier."""
-    early = t <= t[-1] - DRIFT_WINDOW + 1e-15
     late = level_point(t, source, out, np.zeros_like(t))[1]
-    return late - level_point(t[early], source[early], out[early], np.zeros(int(early.sum())))[1]
+    early = rfmeas.segment(t, (source, out), t[0], t[-1] - DRIFT_WINDOW)
+    return late - level_point(*early, np.zeros_like(early[0]))[1]
+
+
+def level_schedule(count):
+    """Start and end of each level of a sweep of count levels."""
+    if count < 1:
+        raise BenchError("a sweep needs one level at least")
+    ends = [FIRST_HOLD + LEVEL_HOLD * k for k in range(count)]
+    return list(zip([0.0, *ends[:-1]], ends))
+
+
+def peak_pwl(pins):
+    """Time and peak EMF of the stepped tone: each level holds its amplitude to the end of its span,
+    and the next one is reached LEVEL_STEP later."""
+    points = []
+    for (start, stop), pin in zip(level_schedule(len(pins)), pins):
+        peak = detector_bench.source_amplitude(pin)
+        points += [(start + LEVEL_STEP if start > 0 else 0.0, peak), (stop, peak)]
+    return points
+
+
+def sweep_points(t, source, out, supply, pins):
+    """(pin, gain, phase, supply_ma, drift_db) of each level of a sweep record. Every level must
+    show the source power it was set to, and the record must end with the last one."""
+    schedule = level_schedule(len(pins))
+    if abs(t[-1] - schedule[-1][1]) > LEVEL_STEP:
+        raise BenchError(f"the record ends at {t[-1]:g} s, the sweep at {schedule[-1][1]:g} s")
+    points = []
+    for (start, stop), pin in zip(schedule, pins):
+        level = rfmeas.segment(t, (source, out, supply), start, stop)
+        point = level_point(*level)
+        if abs(point[0] - pin) > 0.01:
+            raise BenchError(f"the level set to {pin:g} dBm reads {point[0]:.3f} dBm at the source")
+        points.append((*point, level_drift_db(*level[:3])))
+    return points
 
 
 def ac_point(real, imag):
@@ -249,6 +290,11 @@ def run_model(folder, root, tables, queries):
 
 # whole circuit
 
+TONE_SOURCE = f"""* tone with its peak EMF from vpeak, which each sweep steps; vrf drives the .ac alone
+vpeak rf_peak 0 dc 0
+brf rf_tone 0 v = v(rf_peak) * sin({2 * math.pi * F0:.16g} * time)
+vrf rf_src rf_tone dc 0 ac 1"""
+
 DECK = """* model bench: {name}
 {includes}
 .include $ROOT/design/hyaxbandpa.spice
@@ -264,7 +310,7 @@ xdut rf_in rf_out vdd_chip 0 iref_drv iref_pwr en_drv en_pwr det_trim det_out
 xsup vdd_chip supply_wire
 xpins iref_drv iref_pwr det_trim det_out vth_lo vth_hi static_pins
 
-vrf rf_src 0 dc 0 ac 1 sin(0 0 {f0:g})
+{tone_source}
 rrf rf_src rf_in 50
 rload rf_out 0 50
 
@@ -304,17 +350,19 @@ def small_signal_control(vdd):
     return control
 
 
-def level_control(name, runs, vdd):
-    """One transient from its own operating point for each (state, pin_dbm)."""
+def sweep_control(name, sweeps, vdd):
+    """One transient from its own operating point for each (state, pins), the pins rising."""
     control, files = [], []
-    for k, (state, pin) in enumerate(runs):
+    for k, (state, pins) in enumerate(sweeps):
+        if any(b <= a for a, b in zip(pins, pins[1:])):
+            raise BenchError("the levels of a sweep must rise")
         path = f"{name}_{k}.txt"
         files.append(path)
+        pwl = " ".join(f"{time:.9g} {peak:.6g}" for time, peak in peak_pwl(pins))
         # without the reset a transient starts from the last one's solution and can land in
         # another operating point, several mA higher
-        control += ["reset", *enable_lines(state, vdd),
-                    f"alter @vrf[sin] = [ 0 {detector_bench.source_amplitude(pin):.6g} {F0:g} ]",
-                    f"tran {LEVEL_STEP:g} {LEVEL_STOP:g} 0 {LEVEL_STEP:g}",
+        control += ["reset", *enable_lines(state, vdd), f"alter @vpeak[pwl] = [ {pwl} ]",
+                    f"tran {LEVEL_STEP:g} {level_schedule(len(pins))[-1][1]:.9g} 0 {LEVEL_STEP:g}",
                     f"wrdata {path} v(rf_src) v(rf_out) i(v.xsup.vsup)"]
     return control, files
 
@@ -347,22 +395,23 @@ class Circuit:
 
     def run(self, name, control):
         includes = "\n".join(f'.include "{path}"' for path in self.includes)
-        deck = DECK.format(name=name, includes=includes, trim=self.trim, f0=F0, control="\n".join(control))
+        deck = DECK.format(name=name, includes=includes, trim=self.trim, tone_source=TONE_SOURCE,
+                           control="\n".join(control))
         detector_bench.run_deck(self.folder, name, deck)
         with open(os.path.join(self.folder, f"{name}.log")) as handle:
             return handle.read()
 
-    def levels(self, name, runs, small_signal=False):
-        """Runs the levels, and first the small-signal analysis if asked. Returns the log and for
-        each level (pin, gain, phase, supply_ma, drift_db)."""
-        control, files = level_control(name, runs, self.vdd)
+    def sweeps(self, name, sweeps, small_signal=False):
+        """Runs the sweeps, and first the small-signal analysis if asked. Returns the log and for
+        each sweep a list of (pin, gain, phase, supply_ma, drift_db), one for each level."""
+        control, files = sweep_control(name, sweeps, self.vdd)
         if small_signal:
             control = small_signal_control(self.vdd) + control
         log = self.run(name, control)
         results = []
-        for path in files:
-            t, source, out, supply = rfmeas.read_wrdata(os.path.join(self.folder, path), 4)
-            results.append((*level_point(t, source, out, supply), level_drift_db(t, source, out)))
+        for path, (_, pins) in zip(files, sweeps):
+            record = rfmeas.read_wrdata(os.path.join(self.folder, path), 4)
+            results.append(sweep_points(*record, pins))
         return log, results
 
 
@@ -420,8 +469,11 @@ def main():
     trim, p0, trims, tau, ceiling = detector_tables(folder, header, netlist, railed[1], temp, vdd)
     circuit = Circuit(folder, normal, trim.trim, vdd)
 
-    # small signal in every state, and the level sweep with both stages on
-    log, table = circuit.levels("table", [("on", pin) for pin in TABLE_DBM], small_signal=True)
+    # small signal in every state, then the table's levels and the usual midpoints with both stages on
+    sweep = sorted({*TABLE_DBM, *SWEEP_MIDPOINTS_DBM})
+    log, (levels,) = circuit.sweeps("table", [("on", sweep)], small_signal=True)
+    found = {("on", pin): level for pin, level in zip(sweep, levels)}
+    table = [found[("on", pin)] for pin in TABLE_DBM]
     supplies = op_supplies(log)
     linear = {state: ac_gain(os.path.join(folder, f"ac_{state}.txt")) for state in STATES}
     gains = {}
@@ -442,7 +494,17 @@ def main():
             checks.append((state, TONE_DBM))
         else:
             skipped.append(state)
-    _, measured = circuit.levels("check", checks)
+
+    # compared levels that the sweep did not carry, one transient for each state
+    missing = {}
+    for state, pin in checks:
+        if (state, pin) not in found:
+            missing.setdefault(state, []).append(pin)
+    if missing:
+        _, results = circuit.sweeps("check", list(missing.items()))
+        for (state, pins), levels in zip(missing.items(), results):
+            found.update({(state, pin): level for pin, level in zip(pins, levels)})
+    measured = [found[check] for check in checks]
 
     tables = os.path.join(folder, "model_tables.txt")
     with open(tables, "w") as handle:
@@ -472,7 +534,7 @@ def main():
         "pout_tone_dbm": tone[3],
         "pdc_idle_mw": model[("on", SMALL_SIGNAL_DBM)][6],
         "compared_points": len(checks),
-        "level_drift_db": detector_bench.worst_abs([level[4] for level in (*table, *measured)]),
+        "level_drift_db": detector_bench.worst_abs([level[4] for level in found.values()]),
         "pout_tone_drv_dbm": model[("drv", TONE_DBM)][3],
         "pout_tone_off_dbm": model[("off", TONE_DBM)][3],
         "det_trim_v": trim.trim,

@@ -99,6 +99,22 @@ def available_power_dbm(source_peak_v, r=50.0):
     return dbm(source_peak_v ** 2 / (8.0 * r))
 
 
+def segment(t, columns, start, stop):
+    """Time and each of columns from start to stop, with a sample interpolated at both ends."""
+    if not len(columns):
+        raise MeasurementError("no column to cut")
+    series = [_check_series(t, column) for column in columns]
+    t = series[0][0]
+    slack = 1e-9 * (t[-1] - t[0])
+    if not (t[0] - slack <= start < stop <= t[-1] + slack):
+        raise MeasurementError(f"{start:g} to {stop:g} lies outside the record")
+    inside = (t > start) & (t < stop)
+    cut = [np.concatenate([[start], t[inside], [stop]])]
+    for _, v in series:
+        cut.append(np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]]))
+    return cut
+
+
 def average(t, v, t_from=None):
     """Time average of v from t_from (default: the whole record)."""
     t, v = _check_series(t, v)

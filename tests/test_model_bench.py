@@ -53,17 +53,132 @@ def test_level_point_without_a_tone_fails():
 def test_level_point_of_a_short_record_fails():
     t, source, out, supply = level_record()
     with pytest.raises(rfmeas.MeasurementError):
-        bench.level_point(t[:500], source[:500], out[:500], supply[:500])
+        bench.level_point(t[:250], source[:250], out[:250], supply[:250])
 
 
 def test_level_drift_is_zero_when_settled_and_signed_when_not():
     t, source, out, _ = level_record()
     assert bench.level_drift_db(t, source, out) == pytest.approx(0.0, abs=1e-3)
-    # output still rising by 10 % a nanosecond: the last window reads higher than the earlier one
+    # output still rising by 10 % a nanosecond: the last window (centred at 2.35 ns) reads
+    # 20 log10(1.235 / 1.205) = 0.21 dB above the one before it
     rising = out * (1 + 0.1 * t / 1e-9)
-    drift = bench.level_drift_db(t, source, rising)
-    assert 0.3 < drift < 0.45
-    assert bench.level_drift_db(t, source, out * (1 - 0.1 * t / 1e-9)) < -0.3
+    assert bench.level_drift_db(t, source, rising) == pytest.approx(0.214, abs=0.01)
+    assert bench.level_drift_db(t, source, out * (1 - 0.1 * t / 1e-9)) == pytest.approx(-0.334, abs=0.01)
+
+
+# stepped sweeps
+
+SWEEP_PINS = [-10.0, -7.0, -4.0]
+SWEEP_GAINS = [19.0, 18.0, 16.0]
+SWEEP_PHASES = [30.0, 25.0, -20.0]
+SWEEP_SUPPLIES_A = [-0.02, -0.03, -0.045]
+
+
+def sweep_record(pins=SWEEP_PINS, gains=SWEEP_GAINS, phases=SWEEP_PHASES, supplies=SWEEP_SUPPLIES_A):
+    """A stepped record as the bench's transient writes it, every level settled at once."""
+    stop = bench.level_schedule(len(pins))[-1][1]
+    t = np.arange(0, stop + 1e-16, 1e-12)
+    source, out, supply = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
+    for (start, end), pin, gain, phase, current in zip(bench.level_schedule(len(pins)), pins, gains, phases,
+                                                       supplies):
+        # a level owns its span up to and with its end; the next amplitude follows one step later
+        inside = ((t > start + 1e-16) | (start == 0)) & (t <= end + 1e-16)
+        source[inside] = tone(t[inside], detector_bench.source_amplitude(pin))
+        out[inside] = tone(t[inside], math.sqrt(2 * 50 * 1e-3 * 10 ** ((pin + gain) / 10)), phase)
+        supply[inside] = current
+    return t, source, out, supply
+
+
+def test_schedule_holds_each_level_whole_periods_from_the_first_one_on():
+    schedule = bench.level_schedule(3)
+    assert np.ravel(schedule) == pytest.approx([0.0, 1.6e-9, 1.6e-9, 3.1e-9, 3.1e-9, 4.6e-9], abs=1e-18)
+    # steps at zero crossings of the tone, and room for the drift's earlier window
+    for hold in (bench.FIRST_HOLD, bench.LEVEL_HOLD):
+        assert hold * F0 == pytest.approx(round(hold * F0), abs=1e-6)
+        assert hold >= bench.CYCLES / F0 + bench.DRIFT_WINDOW
+    with pytest.raises(BenchError):
+        bench.level_schedule(0)
+
+
+def test_peak_pwl_holds_each_amplitude_over_its_span():
+    points = bench.peak_pwl([-10.0, -7.0])
+    first, second = (detector_bench.source_amplitude(pin) for pin in (-10.0, -7.0))
+    assert np.ravel(points) == pytest.approx([0.0, first, 1.6e-9, first, 1.601e-9, second, 3.1e-9, second])
+    assert all(b[0] > a[0] for a, b in zip(points, points[1:]))
+
+
+def test_sweep_points_read_every_level():
+    points = bench.sweep_points(*sweep_record(), SWEEP_PINS)
+    assert len(points) == 3
+    for (pin, gain, phase, supply, drift), want in zip(points, zip(SWEEP_PINS, SWEEP_GAINS, SWEEP_PHASES,
+                                                                   SWEEP_SUPPLIES_A)):
+        assert pin == pytest.approx(want[0], abs=0.01)
+        assert gain == pytest.approx(want[1], abs=1e-3)
+        assert phase == pytest.approx(want[2], abs=0.05)
+        assert supply == pytest.approx(1e3 * (100e-6 - want[3]), abs=1e-6)
+        assert drift == pytest.approx(0.0, abs=1e-3)
+
+
+def test_sweep_points_show_the_level_that_has_not_settled():
+    t, source, out, supply = sweep_record()
+    start, stop = bench.level_schedule(3)[1]
+    late = (t > start) & (t <= stop)
+    # the second level's output still rises by 10 % a nanosecond at its end
+    out[late] *= 1 + 0.1 * (t[late] - start) / 1e-9
+    drifts = [point[4] for point in bench.sweep_points(t, source, out, supply, SWEEP_PINS)]
+    assert drifts[0] == pytest.approx(0.0, abs=1e-3)
+    assert drifts[1] == pytest.approx(20 * math.log10(1.135 / 1.105), abs=0.01)
+    assert drifts[2] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_sweep_points_refuse_a_record_of_other_levels_or_length():
+    record = sweep_record()
+    with pytest.raises(BenchError):
+        bench.sweep_points(*record, [-10.0, -6.0, -4.0])
+    with pytest.raises(BenchError):
+        bench.sweep_points(*record, SWEEP_PINS[:2])
+    short = [column[:4000] for column in record]
+    with pytest.raises(BenchError):
+        bench.sweep_points(*short, SWEEP_PINS)
+
+
+def test_sweep_control_runs_each_sweep_from_its_own_operating_point():
+    control, files = bench.sweep_control("table", [("on", [-24.0, -22.5]), ("drv", [0.0])], 1.2)
+    assert files == ["table_0.txt", "table_1.txt"]
+    assert control.count("reset") == 2
+    assert "alter ven_p dc 1.2" in control and "alter ven_p dc 0" in control
+    assert "tran 1e-12 3.1e-09 0 1e-12" in control
+    assert "tran 1e-12 1.6e-09 0 1e-12" in control
+    pwl = next(line for line in control if line.startswith("alter @vpeak[pwl]"))
+    assert pwl.split()[4:6] == ["0", f"{detector_bench.source_amplitude(-24.0):.6g}"]
+
+
+def test_sweep_control_refuses_falling_levels():
+    with pytest.raises(BenchError):
+        bench.sweep_control("table", [("on", [-22.5, -24.0])], 1.2)
+
+
+def test_the_deck_steps_its_tone_in_ngspice(tmp_path):
+    # the bench's own source into a matched load: 0 dB of transducer gain at every level
+    pins = [-24.0, -3.0, 0.0]
+    control, files = bench.sweep_control("sweep", [("on", pins)], 1.2)
+    deck = "\n".join(["* stepped tone", bench.TONE_SOURCE, "rrf rf_src rf_out 50", "rload rf_out 0 50",
+                      "ven_d en_d 0 dc 0", "ven_p en_p 0 dc 0", "xsup sup supply_wire",
+                      ".subckt supply_wire sup", "vsup sup 0 1.2", "rsup sup 0 1k", ".ends",
+                      ".control", "set wr_singlescale", *control, ".endc", ".end", ""])
+    detector_bench.run_deck(str(tmp_path), "sweep", deck)
+    record = rfmeas.read_wrdata(str(tmp_path / files[0]), 4)
+    points = bench.sweep_points(*record, pins)
+    assert [point[0] for point in points] == pytest.approx(pins, abs=0.01)
+    assert [point[1] for point in points] == pytest.approx([0.0] * 3, abs=0.01)
+    assert [point[2] for point in points] == pytest.approx([0.0] * 3, abs=0.1)
+
+
+def test_the_sweep_carries_the_first_midpoint_and_the_tone_between_table_points():
+    grid = [bench.SMALL_SIGNAL_DBM, *bench.TABLE_DBM]
+    middles = [0.5 * (a + b) for a, b in zip(grid, grid[1:])]
+    assert all(level in middles for level in bench.SWEEP_MIDPOINTS_DBM)
+    assert middles[0] in bench.SWEEP_MIDPOINTS_DBM and bench.TONE_DBM in bench.SWEEP_MIDPOINTS_DBM
 
 
 # .ac and phases

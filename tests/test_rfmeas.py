@@ -85,6 +85,35 @@ def test_average_of_a_step():
         rfmeas.average(t, v, t_from=5.0)
 
 
+def test_segment_cuts_every_column_with_interpolated_ends():
+    t = uneven_time(2e-9, 1e-12)
+    ramp, falling = 3.0 * t / 1e-9, -t / 1e-9
+    cut_t, cut_ramp, cut_falling = rfmeas.segment(t, (ramp, falling), 0.5e-9 + 0.3e-12, 1.2e-9 + 0.7e-12)
+    assert cut_t[0] == 0.5e-9 + 0.3e-12 and cut_t[-1] == 1.2e-9 + 0.7e-12
+    assert np.all(np.diff(cut_t) > 0)
+    assert cut_ramp == pytest.approx(3.0 * cut_t / 1e-9, rel=1e-9)
+    assert cut_falling == pytest.approx(-cut_t / 1e-9, rel=1e-9)
+    # the tone of a level cut from a stepped record is that level's alone
+    v = np.where(t < 1e-9, 2.0, 1.0) * np.sin(2 * np.pi * F0 * t)
+    cut_t, cut_v = rfmeas.segment(t, (v,), 0.3e-9, 1.0e-9)
+    assert abs(rfmeas.tone_phasor(cut_t, cut_v, F0, 5)) == pytest.approx(2.0, rel=0.01)
+
+
+def test_segment_outside_the_record_or_of_bad_columns_fails():
+    t = uneven_time(2e-9, 1e-12)
+    v = np.ones_like(t)
+    with pytest.raises(MeasurementError):
+        rfmeas.segment(t, (v,), 1e-9, t[-1] + 1e-12)
+    with pytest.raises(MeasurementError):
+        rfmeas.segment(t, (v,), -1e-12, 1e-9)
+    with pytest.raises(MeasurementError):
+        rfmeas.segment(t, (v,), 1.2e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        rfmeas.segment(t, (), 0.0, 1e-9)
+    with pytest.raises(MeasurementError):
+        rfmeas.segment(t, (v[:-1],), 0.0, 1e-9)
+
+
 # compression
 
 def test_op1db_interpolates_the_crossing():

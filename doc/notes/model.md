@@ -64,11 +64,11 @@ meas/model_bench.py is a command bench that runs once for each corner. Everythin
 
 1. The detector alone is trimmed at 0 dBm, 27 C and 1.2 V with the detector bench's own functions, as the tester would (a part whose range misses V0 is left at the nearer end). At the corner's own temperature and supply it then reads the zero level and the 0 dBm step at det_trim = 0, at the tester's trim and at 1.2 V, and a step from no tone to 8 dBm. tau is the time after which that step, averaged over one period of the tone, stays within 1 % of its size, divided by ln(100). The ceiling is the zero level with the replica starved by the top bench's rail offset, so the loop rails.
 2. The whole circuit (extracted cores where the configuration draws them) is taken to its operating point and a .ac at 10 GHz in each of the three states. The .ac gives the small-signal gain and phase, and the operating point the supply current.
-3. With both stages on, one transient of 2.5 ns for each level on a 3 dB grid from -22.5 to 4.5 dBm, each from its own operating point and measured over its last 1 ns. The .ac result is the table point at -25.5 dBm. The grid is offset by 1.5 dB, so the 0 dBm tester tone falls midway between two points.
-4. The model is checked at levels that are not table points: -24 dBm as the small-signal point, every midpoint next to a point whose gain is more than 0.1 dB below small signal, and the 0 dBm tone. Each gets a transient of its own. The off states are checked at the tone only where their output would reach the detector's range (-5 dBm up). With the power stage off the output at 0 dBm is about -22 dBm at tt, and with both off about -65 dBm, so neither is compared, and their tables hold the .ac gain at both ends. The bench prints why.
+3. With both stages on, one transient from the operating point steps the tone through the table's levels, on a 3 dB grid from -22.5 to 4.5 dBm, together with the midpoints that step 4 compares at every corner (-24, -3, 0 and 3 dBm). The first level is held 1.6 ns and every later one 1.5 ns, each step falls on a zero crossing of the tone, and each level is measured over its last 3 cycles. The .ac result is the table point at -25.5 dBm. The grid is offset by 1.5 dB, so the 0 dBm tester tone falls midway between two points.
+4. The model is checked at levels that are not table points: -24 dBm as the small-signal point, every midpoint next to a point whose gain is more than 0.1 dB below small signal, and the 0 dBm tone. A compared level that the sweep of step 3 did not carry gets one more stepped transient for its state. The off states are checked at the tone only where their output would reach the detector's range (-5 dBm up). With the power stage off the output at 0 dBm is about -22 dBm at tt, and with both off about -65 dBm, so neither is compared, and their tables hold the .ac gain at both ends. The bench prints why.
 5. The tables are written to model_tables.txt, and model/model_probe.sv runs the model against them in Icarus at every compared level. gain_error_db is the largest magnitude of model minus transistors, and phase_error_deg the same for phase.
 
-The transients run at a 1 ps step. Against the power bench's 4 ns records at tt, gain over the last 1 ns of 2.5 ns differs by at most 0.01 dB from gain over the last 1 ns of 4 ns. The bench checks this on every run: level_drift_db is the largest change of gain when the measured window is moved 0.5 ns earlier.
+The transients run at a 1 ps step. The bench prints how far each level still moves: level_drift_db is the largest change of gain when the measured window is moved 0.3 ns earlier. Until the fifth release every level was a transient of 2.5 ns from its own operating point, measured over its last 1 ns, and level_drift_db moved that window 0.5 ns. doc/notes/solver_settings.md compares the two ("Model bench as one stepped sweep").
 
 The first version of the bench ran its transients one after the other with `alter` and no `reset`. From the second level on, the circuit came up with 7 to 8 mA more supply current and up to 3.3 dB more gain (23.2 dB at -19.5 dBm), and level_drift_db read 1.19 dB. Model and transistors still agreed to 0.09 dB, because table and check points were wrong in the same way. Each transient now starts with `reset`, as in the power bench, and the table then agrees with the power bench's sweep (19.93 dB at -19.5 dBm against 19.90 dB at -20 dBm).
 
@@ -109,7 +109,7 @@ At both corners the model reads a little low at every compressed midpoint, becau
 
 The largest phase difference is at the small-signal point, where the .ac phase (-151.8 deg at tt) and that of the first transient (-152.8 deg at -22.5 dBm) differ by 1 deg. The output at the tone agrees with the top bench's whole-circuit run in the README (14.10 against 14.12 dBm at tt, 12.72 against 12.77 dBm at ss_hot).
 
-The bench took 9 min 27 s at tt and 9 min 2 s at ss_hot, all of it CPU time of one core, on a shared machine with three to four other jobs. About 32 s went to each 2.5 ns transient, which is 13 s of CPU per ns of RF against 8.6 s on an idle core, so alone the bench takes about 6 minutes. The detector's part takes about 50 s of it.
+When it first ran, with one transient a level, the bench took 9 min 27 s at tt and 9 min 2 s at ss_hot, all of it CPU time of one core, on a shared machine with three to four other jobs. About 32 s went to each 2.5 ns transient, which is 13 s of CPU per ns of RF against 8.6 s on an idle core, so alone the bench took about 6 minutes then. The detector's part took about 50 s of it.
 
 ## What the model leaves out
 

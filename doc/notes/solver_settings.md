@@ -156,6 +156,27 @@ The reported rows have no limit:
 
 The timepoints fall to a third, because the 1 ps limit sets the step in both decks, and the time per point is about the same (6.8 and 7.1 ms at tt, 11.0 and 10.3 ms at ss_cold). The side-by-side runs took 34 % (tt) and 31 % (ss_cold) of the old time. Every run had other simulations of the shared machine beside it, so the times compare only roughly. The side-by-side pairs started together, and the new run of each finished first and left the old one with a little less company.
 
+## Model bench as one stepped sweep
+
+The model bench's table levels now run as one transient a state, as the power bench's sweep does, in place of one 2.5 ns transient from the operating point a level. The tone's EMF is a behavioural source whose peak follows a PWL envelope, so the .ac source stays as it was. The first level is held 1.6 ns and every later one 1.5 ns, each change of level falls on a zero crossing of the tone within 1 ps, and each level is measured over its last 3 cycles instead of 10. The sweep carries the four midpoints that the bench compares at every corner so far (-24, -3, 0 and 3 dBm) between the table's levels, so the compared levels need no transient of their own; a compared level outside those gets one more stepped transient for its state. The solver settings stay as they were (reltol 1e-4, 1 ps step). Figures from `signoff sim signoff/hyaxbandpa.toml model --corner C` with the extracted cores, old deck in the two-core CI run of ac4a3ee (same design), new deck on the same commit with meas/model_bench.py changed:
+
+| Figure (row) | Corner | Old | New | Margin | Tenth |
+|---|---|---|---|---|---|
+| gain_error_db (model_gain_agreement), dB | tt | 0.08139 | 0.08039 | 0.419 | 0.042 |
+| gain_error_db (model_gain_agreement), dB | ss_cold | 0.07567 | 0.07645 | 0.424 | 0.042 |
+| pdc_idle_mw (model_idle_power), mW | tt | 21.9217 | 21.9217 | 3.08 | 0.31 |
+| pdc_idle_mw (model_idle_power), mW | ss_cold | 16.3405 | 16.3405 | 8.66 | 0.87 |
+| phase_error_deg (model_phase_agreement, reported), deg | tt | 0.586 | 0.583 | | |
+| phase_error_deg (model_phase_agreement, reported), deg | ss_cold | 0.623 | 0.621 | | |
+| pout_tone_dbm, not a row, dBm | tt | 13.690 | 13.688 | | |
+| pout_tone_dbm, not a row, dBm | ss_cold | 12.991 | 12.995 | | |
+| level_drift_db, not a row, dB | tt | 0.026 | 0.044 | | |
+| level_drift_db, not a row, dB | ss_cold | 0.038 | 0.044 | | |
+
+cmp_lo_ok and cmp_hi_ok stay 1, and the detector's figures are unchanged, since its runs are the same. The table's gains moved by at most 0.007 dB and its phases by at most 0.15 deg at both corners. Its supply currents read up to 1.0 % higher at tt and 0.9 % at ss_cold, at the levels from -16.5 to -4.5 dBm, because the supply wire's 1 nH rings for about 0.4 ns after each step in supply current. No row judges the model's supply current above idle. level_drift_db compares the last 3 cycles with the 3 cycles 0.3 ns before them, where the old bench moved a 10 cycle window by 0.5 ns, so the two are not the same measure. At tt it is largest from -10.5 to -4.5 dBm (0.035 to 0.044 dB), where the class AB power pair's bias shifts with the level, and 0.012 dB or less at the compared levels from -3 dBm up. The table's gains at those levels agree with the old runs from the operating point to 0.005 dB, which is the error that the drift leaves there.
+
+The bench took 137 s at tt and 144 s at ss_cold as `signoff sim`, one core each beside five other runs on eight cores. In the two-core CI run of ac4a3ee, with two runs on two cores, the old bench took 227 s at tt and 233 s at ss_cold. The planted fault power_mirror_ratio runs the same bench.
+
 ## cm_stability bench
 
 cm_stability keeps reltol 1e-4 and its 2 ps step limit in this release. A shorter deck was compared on branch speed_cm (commit b4bcfda, `signoff sim` on the extracted cores) and is not part of this release, because its tone figure of the power pair moves by more than a tenth of its margin: pwr_cm_decay_tone reads 0.00038 at tt and 0.00049 at ss_cold against 0.01939 and 0.024306 with today's deck. That deck kicks each pair at 3 ns in a 13 ns run of its own, lets the quiet runs' step follow the ringing up to 20 ps, and runs the tone runs at a fixed 4 ps step, and takes about a quarter of today's time (93 s against 359 s at tt, 137 s against 552 s at ss_cold, each with its 1.32 V run). Its runs suggest that most of today's tone figure is solver residue: the kicked and unkicked runs take different time points after the kick, and the unkicked run's period average on the power drains still swings by 296 uV late in the run, against a late response of 8 to 27 uV. With fixed steps the swing falls to 1 to 2.5 uV and the figure agrees at 1, 2 and 4 ps (0.00040, 0.00047, 0.00038 at tt). Kicking both pairs at once was rejected, because a kick into one pair moves the other pair's drains by a third to a half of its own swing. Whether the tone rows should move to the fixed-step deck is open.
