@@ -173,7 +173,7 @@ The model bench's table levels now run as one transient a state, as the power be
 | level_drift_db, not a row, dB | tt | 0.026 | 0.044 | | |
 | level_drift_db, not a row, dB | ss_cold | 0.038 | 0.044 | | |
 
-cmp_lo_ok and cmp_hi_ok stay 1, and the detector's figures are unchanged, since its runs are the same. The table's gains moved by at most 0.007 dB and its phases by at most 0.15 deg at both corners. Its supply currents read up to 1.0 % higher at tt and 0.9 % at ss_cold, at the levels from -16.5 to -4.5 dBm, because the supply wire's 1 nH rings for about 0.4 ns after each step in supply current. No row judges the model's supply current above idle. level_drift_db compares the last 3 cycles with the 3 cycles 0.3 ns before them, where the old bench moved a 10 cycle window by 0.5 ns, so the two are not the same measure. At tt it is largest from -10.5 to -4.5 dBm (0.035 to 0.044 dB), where the class AB power pair's bias shifts with the level, and 0.012 dB or less at the compared levels from -3 dBm up. The table's gains at those levels agree with the old runs from the operating point to 0.005 dB, which is the error that the drift leaves there.
+cmp_lo_ok and cmp_hi_ok stay 1. The detector's trim, zero level, step, time constant and ceiling are unchanged, since its runs are the same; det_tone_v, its reading at the output power of the tone, follows pout_tone_dbm (0.6881 to 0.6877 V at tt). The table's gains moved by at most 0.007 dB and its phases by at most 0.15 deg at both corners. Its supply currents read up to 1.0 % higher at tt and 0.9 % at ss_cold, at the levels from -16.5 to -4.5 dBm, because the supply wire's 1 nH rings for about 0.4 ns after each step in supply current. No row judges the model's supply current above idle. level_drift_db compares the last 3 cycles with the 3 cycles 0.3 ns before them, where the old bench moved a 10 cycle window by 0.5 ns, so the two are not the same measure. At tt it is largest from -10.5 to -4.5 dBm (0.035 to 0.044 dB), where the class AB power pair's bias shifts with the level, and 0.012 dB or less at the compared levels from -3 dBm up. The table's gains at those levels agree with the old runs from the operating point to 0.005 dB, which is the error that the drift leaves there.
 
 The bench took 137 s at tt and 144 s at ss_cold as `signoff sim`, one core each beside five other runs on eight cores. In the two-core CI run of ac4a3ee, with two runs on two cores, the old bench took 227 s at tt and 233 s at ss_cold. The planted fault power_mirror_ratio runs the same bench.
 
