@@ -7,7 +7,8 @@ hyaxbandpa common-mode stability of each core, common-mode kick at its gates, qu
 .param vth_hi_v = 0.3
 .param f0 = 10g
 .param vs_peak = 0
-.param kick = 0.5m
+.param kick_drv = 0
+.param kick_pwr = 0
 
 xdut rf_in rf_out vdd_chip 0 iref_drv iref_pwr en_drv en_pwr det_trim det_out
 + vth_lo vth_hi th_sel clk cmp_out hyaxbandpa
@@ -26,50 +27,78 @@ voff off_src 0 0
 xsel off_src th_sel vdd_chip logic_buffer
 xclk off_src clk vdd_chip logic_buffer
 
-* equal 20 ps charge kicks into both gates: 10 fC at 3 ns into the driver, at 13 ns into the power pair
-ikick_dp 0 xdut.drv_gp pulse(0 {kick} 3n 5p 5p 15p 1)
-ikick_dn 0 xdut.drv_gn pulse(0 {kick} 3n 5p 5p 15p 1)
-ikick_pp 0 xdut.pwr_gp pulse(0 {kick} 13n 5p 5p 15p 1)
-ikick_pn 0 xdut.pwr_gn pulse(0 {kick} 13n 5p 5p 15p 1)
+* 20 ps charge kicks into one pair's gates at 3 ns
+ikick_dp 0 xdut.drv_gp pulse(0 {kick_drv} 3n 5p 5p 15p 1)
+ikick_dn 0 xdut.drv_gn pulse(0 {kick_drv} 3n 5p 5p 15p 1)
+ikick_pp 0 xdut.pwr_gp pulse(0 {kick_pwr} 3n 5p 5p 15p 1)
+ikick_pn 0 xdut.pwr_gn pulse(0 {kick_pwr} 3n 5p 5p 15p 1)
 
 .option method=gear
 .save v(xdut.drv_dp) v(xdut.drv_dn) v(xdut.pwr_dp) v(xdut.pwr_dn)
 
 .control
-* quiet amplifier: swing of the drain common mode early and late after each kick
-tran 2p 23n 0 2p
+* Each pair is kicked in a run of its own, because the two common modes move each other. Quiet, a
+* kick moves the other pair's drains by a third to a half of its own swing, and under the tone the
+* driver's kick moves the power drains more than their own kick does.
+
+* quiet amplifier: swing of the drain common mode early and late after a 10 fC kick
+* With no tone the step can follow the ringing, so it is only held to 20 ps.
+alterparam kick_drv = 0.5m
+reset
+tran 2p 13n 0 20p
 let drv_cm = (v(xdut.drv_dp) + v(xdut.drv_dn)) / 2
-let pwr_cm = (v(xdut.pwr_dp) + v(xdut.pwr_dn)) / 2
 meas tran drv_early_hi max drv_cm from=3n to=5n
 meas tran drv_early_lo min drv_cm from=3n to=5n
-meas tran drv_late_hi max drv_cm from=10n to=12.9n
-meas tran drv_late_lo min drv_cm from=10n to=12.9n
-meas tran pwr_early_hi max pwr_cm from=13n to=15n
-meas tran pwr_early_lo min pwr_cm from=13n to=15n
-meas tran pwr_late_hi max pwr_cm from=20n to=23n
-meas tran pwr_late_lo min pwr_cm from=20n to=23n
+meas tran drv_late_hi max drv_cm from=10n to=13n
+meas tran drv_late_lo min drv_cm from=10n to=13n
 let drv_decay = (drv_late_hi - drv_late_lo) / (drv_early_hi - drv_early_lo)
-let pwr_decay = (pwr_late_hi - pwr_late_lo) / (pwr_early_hi - pwr_early_lo)
 echo "drv_cm_decay = $&drv_decay"
+
+alterparam kick_drv = 0
+alterparam kick_pwr = 0.5m
+reset
+tran 2p 13n 0 20p
+let pwr_cm = (v(xdut.pwr_dp) + v(xdut.pwr_dn)) / 2
+meas tran pwr_early_hi max pwr_cm from=3n to=5n
+meas tran pwr_early_lo min pwr_cm from=3n to=5n
+meas tran pwr_late_hi max pwr_cm from=10n to=13n
+meas tran pwr_late_lo min pwr_cm from=10n to=13n
+let pwr_decay = (pwr_late_hi - pwr_late_lo) / (pwr_early_hi - pwr_early_lo)
 echo "pwr_cm_decay = $&pwr_decay"
 
-* 0 dBm tone: the kick's response is the kicked run less an unkicked one, on one time grid. The kick
-* is five times larger here, because the two runs' time steps part after it and leave a residue of
-* about half a millivolt on the tone's grid.
+* 0 dBm tone: a kick's response is the kicked run less an unkicked one, on one time grid
+* trtol=1000 takes the truncation-error control off the step, so every run steps exactly 4 ps and the
+* three runs share their timepoints. Where two grids part, the tone leaves a residue in the
+* difference that is larger than the late response. Newton's tolerance stays at reltol 1e-4, and
+* reset drops the option, so it is set again for every run. The runs end 0.1 ns after the late
+* window, because the last step before the end can part the grids.
+* The kick is five times the quiet one, so that its response stands well above any residue.
 alterparam vs_peak = 0.632456
-alterparam kick = 2.5m
+alterparam kick_pwr = 0
 reset
-tran 2p 23n 0 2p
+option trtol=1000
+tran 4p 13.1n 0 4p
 linearize v(xdut.drv_dp) v(xdut.drv_dn) v(xdut.pwr_dp) v(xdut.pwr_dn)
-let drv_kicked = (v(xdut.drv_dp) + v(xdut.drv_dn)) / 2
-let pwr_kicked = (v(xdut.pwr_dp) + v(xdut.pwr_dn)) / 2
-set kicked = $curplot
-alterparam kick = 0
+let drv_cm = (v(xdut.drv_dp) + v(xdut.drv_dn)) / 2
+let pwr_cm = (v(xdut.pwr_dp) + v(xdut.pwr_dn)) / 2
+set unkicked = $curplot
+
+alterparam kick_drv = 2.5m
 reset
-tran 2p 23n 0 2p
-linearize v(xdut.drv_dp) v(xdut.drv_dn) v(xdut.pwr_dp) v(xdut.pwr_dn)
-let drv_kick = {$kicked}.drv_kicked - (v(xdut.drv_dp) + v(xdut.drv_dn)) / 2
-let pwr_kick = {$kicked}.pwr_kicked - (v(xdut.pwr_dp) + v(xdut.pwr_dn)) / 2
+option trtol=1000
+tran 4p 13.1n 0 4p
+linearize v(xdut.drv_dp) v(xdut.drv_dn)
+let drv_kick = (v(xdut.drv_dp) + v(xdut.drv_dn)) / 2 - {$unkicked}.drv_cm
+set driver = $curplot
+
+alterparam kick_drv = 0
+alterparam kick_pwr = 2.5m
+reset
+option trtol=1000
+tran 4p 13.1n 0 4p
+linearize v(xdut.pwr_dp) v(xdut.pwr_dn)
+let pwr_kick = (v(xdut.pwr_dp) + v(xdut.pwr_dn)) / 2 - {$unkicked}.pwr_cm
+let drv_kick = {$driver}.drv_kick
 set wr_singlescale
 wrdata cm_kick_tone.txt drv_kick pwr_kick
 .endc

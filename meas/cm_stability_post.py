@@ -10,11 +10,9 @@ import rfmeas  # noqa: E402
 from rfmeas import MeasurementError  # noqa: E402
 
 F0 = 10e9
-# kick at the start of each early window, as in benches/cm_stability.sp
-WINDOWS = {
-    "drv_cm_decay_tone": ((3e-9, 5e-9), (10e-9, 12.9e-9)),
-    "pwr_cm_decay_tone": ((13e-9, 15e-9), (20e-9, 23e-9)),
-}
+# each pair is kicked at the start of the early window, in benches/cm_stability.sp
+EARLY = (3e-9, 5e-9)
+LATE = (10e-9, 13e-9)
 
 
 def period_average(t, v, period):
@@ -36,6 +34,8 @@ def period_average(t, v, period):
 
 
 def swing(t, v, window):
+    if t[0] > window[0] or t[-1] < window[1] * (1 - 1e-6):
+        raise MeasurementError(f"the record does not cover {window[0]:g} to {window[1]:g} s")
     inside = (t >= window[0]) & (t <= window[1])
     if np.count_nonzero(inside) < 2:
         raise MeasurementError(f"no samples between {window[0]:g} and {window[1]:g} s")
@@ -54,7 +54,7 @@ def figures(t, drv_kick, pwr_kick):
     result = {}
     for name, wave in (("drv_cm_decay_tone", drv_kick), ("pwr_cm_decay_tone", pwr_kick)):
         ta, va = period_average(t, wave, 1 / F0)
-        result[name] = decay(ta, va, *WINDOWS[name])
+        result[name] = decay(ta, va, EARLY, LATE)
     return result
 
 

@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -9,8 +10,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "meas"))
 import cm_stability_post as post  # noqa: E402
 from rfmeas import MeasurementError  # noqa: E402
 
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 STEP = 2e-12
-T = np.arange(0, 23e-9 + STEP / 2, STEP)
+T = np.arange(0, 13e-9 + STEP / 2, STEP)
 
 
 def ringing(start, tau, freq=3.3e9, amplitude=0.1):
@@ -32,26 +34,43 @@ def test_period_average_removes_the_tone():
 
 def test_decay_of_known_envelopes():
     drv = ringing(3e-9, 2e-9) + tone_residue()
-    pwr = ringing(13e-9, 8e-9) + tone_residue()
+    pwr = ringing(3e-9, 8e-9) + tone_residue()
     result = post.figures(T, drv, pwr)
     # the envelope falls by exp(-7 ns / tau) from the start of the early window to that of the late one
     assert result["drv_cm_decay_tone"] == pytest.approx(math.exp(-7 / 2), rel=0.25)
     assert result["pwr_cm_decay_tone"] == pytest.approx(math.exp(-7 / 8), rel=0.25)
 
     # swapped stages give swapped figures
-    swapped = post.figures(T, ringing(3e-9, 8e-9), ringing(13e-9, 2e-9))
+    swapped = post.figures(T, ringing(3e-9, 8e-9), ringing(3e-9, 2e-9))
     assert swapped["drv_cm_decay_tone"] > 10 * swapped["pwr_cm_decay_tone"]
 
 
 def test_growing_response_reads_above_one():
-    growing = ringing(13e-9, -20e-9)
+    growing = ringing(3e-9, -20e-9)
     result = post.figures(T, ringing(3e-9, 2e-9), growing)
     assert result["pwr_cm_decay_tone"] > 1
 
 
+def test_record_from_a_run_folder(tmp_path, monkeypatch):
+    # a 25 ps record to 13.1 ns: driver envelope tau 1.5 ns, power 3 ns, a tone residue of opposite sign in each
+    shutil.copy(os.path.join(CASES, "cm_kick_tone_ringing.txt"), tmp_path / "cm_kick_tone.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    result = post.main()
+    assert result["drv_cm_decay_tone"] == pytest.approx(math.exp(-7 / 1.5), rel=0.25)
+    assert result["pwr_cm_decay_tone"] == pytest.approx(math.exp(-7 / 3), rel=0.25)
+
+
+@pytest.mark.parametrize("case", ["cm_kick_tone_short.txt", "cm_kick_tone_garbled.txt"])
+def test_bad_record_fails(tmp_path, monkeypatch, case):
+    shutil.copy(os.path.join(CASES, case), tmp_path / "cm_kick_tone.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        post.main()
+
+
 def test_bad_inputs_fail(tmp_path, monkeypatch):
     with pytest.raises(MeasurementError):
-        post.figures(T, np.zeros_like(T), ringing(13e-9, 2e-9))
+        post.figures(T, np.zeros_like(T), ringing(3e-9, 2e-9))
     uneven = T.copy()
     uneven[100:] += 0.5e-12
     with pytest.raises(MeasurementError):
@@ -60,7 +79,7 @@ def test_bad_inputs_fail(tmp_path, monkeypatch):
         post.period_average(T, np.zeros_like(T), 101.1e-12)
     short = T < 12e-9
     with pytest.raises(MeasurementError):
-        post.figures(T[short], ringing(3e-9, 2e-9)[short], ringing(13e-9, 2e-9)[short])
+        post.figures(T[short], ringing(3e-9, 2e-9)[short], ringing(3e-9, 2e-9)[short])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
         post.main()
