@@ -179,5 +179,29 @@ The bench took 137 s at tt and 144 s at ss_cold as `signoff sim`, one core each 
 
 ## cm_stability bench
 
-cm_stability keeps reltol 1e-4 and its 2 ps step limit in this release. A shorter deck was compared on branch speed_cm (commit b4bcfda, `signoff sim` on the extracted cores) and is not part of this release, because its tone figure of the power pair moves by more than a tenth of its margin: pwr_cm_decay_tone reads 0.00038 at tt and 0.00049 at ss_cold against 0.01939 and 0.024306 with today's deck. That deck kicks each pair at 3 ns in a 13 ns run of its own, lets the quiet runs' step follow the ringing up to 20 ps, and runs the tone runs at a fixed 4 ps step, and takes about a quarter of today's time (93 s against 359 s at tt, 137 s against 552 s at ss_cold, each with its 1.32 V run). Its runs suggest that most of today's tone figure is solver residue: the kicked and unkicked runs take different time points after the kick, and the unkicked run's period average on the power drains still swings by 296 uV late in the run, against a late response of 8 to 27 uV. With fixed steps the swing falls to 1 to 2.5 uV and the figure agrees at 1, 2 and 4 ps (0.00040, 0.00047, 0.00038 at tt). Kicking both pairs at once was rejected, because a kick into one pair moves the other pair's drains by a third to a half of its own swing. Whether the tone rows should move to the fixed-step deck is open.
+cm_stability now kicks each pair at 3 ns in a 13 ns run of its own, in place of one 23 ns run that kicked the driver at 3 ns and the power pair at 13 ns. The quiet runs carry no tone, so their error control keeps reltol 1e-4 but their step may grow to 20 ps while the ringing dies away. The three tone runs (unkicked, driver kicked, power pair kicked) step at a fixed 4 ps: `option trtol=1000` takes the truncation-error control off the step, Newton keeps reltol 1e-4, and the option is set again after each `reset`, which drops it. Kicking both pairs in one run was tried and rejected, because a kick into one pair moves the other pair's drains by a third to a half of its own swing. Figures from the extracted cores on the design of ac4a3ee: the old deck in the two-core CI run of ac4a3ee, the new deck and a reference with the tone runs at a fixed 1 ps step (everything else as the new deck) by `signoff sim signoff/hyaxbandpa.toml cm_stability --corner C` on commit 9906175 and a scratch copy of it:
 
+| Figure (row) | Corner | Old deck | New deck, 4 ps | Reference, 1 ps | Margin | Tenth |
+|---|---|---|---|---|---|---|
+| drv_cm_decay (dr8_driver_cm) | tt | 0.000455 | 0.000459 | 0.000459 | 0.0995 | 0.0100 |
+| drv_cm_decay (dr8_driver_cm) | ss_cold | 0.000388 | 0.000391 | 0.000391 | 0.0996 | 0.0100 |
+| pwr_cm_decay (dr8_power_cm) | tt | 0.000127 | 0.000127 | 0.000127 | 0.0999 | 0.0100 |
+| pwr_cm_decay (dr8_power_cm) | ss_cold | 0.001217 | 0.000135 | 0.000135 | 0.0988 | 0.0099 |
+| drv_cm_decay (r8_driver_cm_high_supply) | ss_cold, 1.32 V | 0.000599 | 0.000605 | 0.000605 | 0.0994 | 0.0099 |
+| pwr_cm_decay (r8_power_cm_high_supply) | ss_cold, 1.32 V | 0.000125 | 0.000124 | 0.000124 | 0.0999 | 0.0100 |
+| drv_cm_decay_tone (r8_driver_cm_tone) | tt | 0.002995 | 0.000745 | 0.000777 | 0.0970 | 0.0097 |
+| drv_cm_decay_tone (r8_driver_cm_tone) | ss_cold | 0.001099 | 0.001082 | 0.001113 | 0.0989 | 0.0099 |
+| pwr_cm_decay_tone (r8_power_cm_tone) | tt | 0.018543 | 0.000380 | 0.000406 | 0.0815 | 0.0081 |
+| pwr_cm_decay_tone (r8_power_cm_tone) | ss_cold | 0.011213 | 0.000487 | 0.000511 | 0.0888 | 0.0089 |
+
+The quiet figures move by less than a tenth of their margin against the old deck. The tone figure of the power pair does not: it falls by 0.018 at tt and 0.011 at ss_cold, against a tenth of 0.008 and 0.009. Against the 1 ps fixed-step reference every figure of the new deck moves by less than 0.00004. The deck is kept on that comparison, and this is a departure from the rule above, which compares with the old deck: the old deck's tone figure is not a converged answer to compare with. With reltol 1e-4 and a 2 ps step limit the error control picks steps of about 1 ps whose pattern does not repeat with the tone, so the kicked and unkicked runs take different time points after the kick, and their difference keeps part of the tone. The unkicked run's own period average on the power drains swings by 296 uV late in the old run, against a late kick response of 8 to 27 uV, and with fixed steps that swing falls to 1 to 2.5 uV. The old figure also wanders from run to run of the same design (pwr_cm_decay_tone at ss_cold: 0.0243 in a `signoff sim` run on commit 1930b93, 0.0112 here), while fixed steps of 1, 2 and 4 ps agree (0.00040, 0.00047 and 0.00038 at tt in runs on branch speed_cm before the mirror fingers).
+
+The old deck also gave 0.0012 for the quiet power pair at ss_cold, ten times its figure at the other corners, in the run where the driver had been kicked 10 ns before. The new run, with the power pair kicked alone, gives 0.000135 there. The cause of the difference was not traced; both are far inside the limit.
+
+| Run | Corner | Old deck (s) | New deck (s) |
+|---|---|---|---|
+| whole bench | tt | 340 | 163 |
+| whole bench | ss_cold | 353 | 162 |
+| whole bench | ss_cold, 1.32 V | 396 | 80 |
+
+The old times come from the two-core CI run of ac4a3ee, two runs on two cores; the new ones from `signoff sim`, one core a run beside five to seven other runs on eight cores. The 1.32 V run at tt took 86 s beside the same runs, so the spread between the new deck's times is the machine's and not the deck's. The 1 ps reference took 436 s at tt.
