@@ -372,15 +372,18 @@ comes from the ``.ci/run`` of commit 2bbae9d for DR1 to R12 and of commit
      - CI on a two-core machine took 7632 s on commit 1930b93, over its two-
        hour limit.
      - critical for the project
-     - The power bench is one stepped transient, the self-test decks use the
-       trapezoidal rule at a 10 ps step limit, bias_step a 20 ps limit,
-       and the cores' bias mirrors are drawn in wide fingers, so each
+     - Closed: the power and model benches step their levels in one
+       transient each, cm_stability kicks each pair in a 13 ns run of its own
+       with its tone runs on a fixed 4 ps step, the self-test decks use the
+       trapezoidal rule at a 10 ps step limit, bias_step a 20 ps limit, and
+       the cores' bias mirrors are drawn in wide fingers, so each
        whole-circuit run evaluates 64 fewer devices
-       (doc/notes/solver_settings.md, doc/notes/mirror_fingers.md). The
-       shorter cm_stability and model decks are not in this release. The
-       two-core time was not measured on this release.
-     - ``.ci/run`` prints its wall time with its core count against 4500 s;
-       open until a two-core run is measured.
+       (doc/notes/solver_settings.md, doc/notes/mirror_fingers.md). Every
+       row, corner and fault of 1930b93 is still run with its limit.
+     - ``taskset -c 0,1 .ci/run`` of c5d30c5 in a fresh clone with an empty
+       HOME: 2781 s on two cores against 4500 s (the specification's
+       1800 s is not met); ``.ci/run`` prints its wall time and core count
+       every run.
    * - R24
      - The power pair's peak drain-source voltage reaches 2.72 V over the sweep
        at ff_cold and up to 2.93 V into a 3:1 VSWR, against the process

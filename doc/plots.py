@@ -54,12 +54,21 @@ def stability(spec, out, label):
     finish(fig, (rollett, edwards), f"Stability from 1 to 30 GHz, cores extracted, sparam bench of {label}", out)
 
 
+def split_at_gaps(pin, *columns, widest_db=2.5):
+    """pin and columns with a NaN between levels more than widest_db apart, so that no line is
+    drawn across the levels that the stepped sweep leaves out."""
+    pin = np.asarray(pin, dtype=float)
+    cut = np.flatnonzero(np.diff(pin) > widest_db) + 1
+    return [np.insert(np.asarray(column, dtype=float), cut, np.nan) for column in (pin, *columns)]
+
+
 def power_sweep(spec, out, label):
     fig, (pout, pae) = plt.subplots(1, 2, figsize=(9, 3.4))
     for corner in CORNERS:
         sweep = power_post.sweep(os.path.join(spec, "power", corner))
-        pout.plot(sweep["pin"], sweep["pout"], marker=".", label=corner)
-        pae.plot(sweep["pout"], sweep["pae"], marker=".", label=corner)
+        _, pout_dbm, pae_pct = split_at_gaps(sweep["pin"], sweep["pout"], sweep["pae"])
+        line = pout.plot(*split_at_gaps(sweep["pin"], sweep["pout"]), marker=".", label=corner)[0]
+        pae.plot(pout_dbm, pae_pct, marker=".", label=corner, color=line.get_color())
     pout.set(xlabel="available input power (dBm)", ylabel="output power (dBm)")
     pae.set(xlabel="output power (dBm)", ylabel="PAE (%)")
     finish(fig, (pout, pae), f"10 GHz power sweep, cores extracted, power bench of {label}", out)
@@ -69,8 +78,10 @@ def am_pm(spec, out, label):
     fig, (gain, phase) = plt.subplots(1, 2, figsize=(9, 3.4))
     for corner in CORNERS:
         sweep = power_post.sweep(os.path.join(spec, "power", corner))
-        gain.plot(sweep["pin"], sweep["pout"] - sweep["pin"], marker=".", label=corner)
-        phase.plot(sweep["pin"], sweep["phase_deg"] - sweep["phase_deg"][0], marker=".", label=corner)
+        pin, gain_db, phase_deg = split_at_gaps(sweep["pin"], sweep["pout"] - sweep["pin"],
+                                                sweep["phase_deg"] - sweep["phase_deg"][0])
+        gain.plot(pin, gain_db, marker=".", label=corner)
+        phase.plot(pin, phase_deg, marker=".", label=corner)
     gain.set(xlabel="available input power (dBm)", ylabel="gain (dB)")
     phase.set(xlabel="available input power (dBm)", ylabel="phase change from -30 dBm (deg)")
     finish(fig, (gain, phase), f"AM/AM and AM/PM at 10 GHz, cores extracted, power bench of {label}", out)

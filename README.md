@@ -2,7 +2,7 @@
 
 hyaxbandpa is the 10 GHz transmit power amplifier of a wearable Doppler radar, designed at transistor level on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rppd) and run from a single 1.2 V rail (1.08 to 1.32 V, -20 to 85 C). A single-ended 50 ohm input is split by an input balun, amplified by two capacitively neutralized differential common-source stages, and recombined by an output balun into a 50 ohm load. A square-law detector on the output gives the production tester a DC level, and a clocked comparator checks that level against one of two tester thresholds, so that output power can be screened without an RF probe.
 
-This is the fifth release. The specification was completed in the third, and every binding row is simulated with both neutralized cores drawn in KLayout and extracted, at the typical, slow and fast corners. The fourth release gave the amplifier margin against its neutralization being wrong (Cn 10 % over or 15 % under), settled which device description the design is judged on, re-centred the lumped passives on the extracted cores and timed the comparator from its clk pin. This release cuts the simulation time of CI, which a two-core machine must fit into its two-hour limit: the power bench runs its sweep as one stepped transient, the self-test decks integrate with the trapezoidal rule, the bias step deck takes longer steps, and both cores draw their bias mirrors in wide fingers, so that every whole-circuit run evaluates 64 fewer transistors (doc/notes/solver_settings.md, doc/notes/mirror_fingers.md). The detector, the threshold selector and the comparator stay schematics with estimated wire loads. A self-test sequencer in SystemVerilog runs the tester's window check. It has its own self-checking testbench and reset test in Icarus, goes through the kit's stock OpenROAD flow, and runs inside the whole-circuit ngspice run at every corner through d_cosim. A real-number SystemVerilog model of the amplifier and its detector, with tables made at each corner from transistor runs, serves chip-level simulation. doc/datasheet.md is the datasheet.
+This is the fifth release. The specification was completed in the third, and every binding row is simulated with both neutralized cores drawn in KLayout and extracted, at the typical, slow and fast corners. The fourth release gave the amplifier margin against its neutralization being wrong (Cn 10 % over or 15 % under), settled which device description the design is judged on, re-centred the lumped passives on the extracted cores and timed the comparator from its clk pin. This release cuts the simulation time of CI, which a two-core machine must fit into its two-hour limit: the power bench runs its sweep as one stepped transient, the model bench steps its levels the same way, cm_stability kicks each pair in a short run of its own and runs its tone runs on a fixed step, the self-test decks integrate with the trapezoidal rule, the bias step deck takes longer steps, and both cores draw their bias mirrors in wide fingers, so that every whole-circuit run evaluates 64 fewer transistors (doc/notes/solver_settings.md, doc/notes/mirror_fingers.md). The detector, the threshold selector and the comparator stay schematics with estimated wire loads. A self-test sequencer in SystemVerilog runs the tester's window check. It has its own self-checking testbench and reset test in Icarus, goes through the kit's stock OpenROAD flow, and runs inside the whole-circuit ngspice run at every corner through d_cosim. A real-number SystemVerilog model of the amplifier and its detector, with tables made at each corner from transistor runs, serves chip-level simulation. doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -20,87 +20,89 @@ rf_in --> [1:2, Q 10] --> [class A pair, Cn] --> [2:2, Q 10] ------> [class AB p
 
 ## Results
 
-The figures of this section come from the CI run of commit 4b9c32b, the last one made with the cores' former 2 um mirror fingers and the former power, self-test and bias step decks. In this release the pair currents fell by 0.4 to 1.1 % with the wide mirror fingers, S21 at ss_hot from 13.74 to 13.62 dB, and the driver's compression at ss_hot from 0.435 to 0.416 dB on the stepped power sweep (`signoff sim` runs on commits f34eba1 and 1397994, extracted cores, doc/notes/mirror_fingers.md). One `.ci/run` of commit 1397994, whose benches, design and tests are those of this release, in a fresh clone with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0 in 1157 s. driver_core and power_core end SIGNOFF PASS, 79 of 80 rows are met (only dr7_decision_time, which is pending), all four planted faults are caught (273 s), and every row of the table below is still met at every corner (S21 at ss_hot 13.62 dB, OP1dB 11.99 to 13.90 dBm, the driver's compression 0.416 dB at ss_hot). The benches' runs in that run span 106 minutes summed, led by cm_stability (25.0), top (16.0), model (15.3), the two other self-test decks (21.4) and power (9.6). The later commits change documents only.
+The figures of this section come from one `.ci/run` of commit c5d30c5 in a fresh clone with an empty HOME, run as a two-core machine runs it (`taskset -c 0,1 .ci/run`; signoff takes its workers from the processor affinity). It ended SIGNOFF OPEN with exit 0 in 2781 s on two cores, against the 4500 s that CI aims at there and the specification's aim of 1800 s: 2531 s for the rows, 210 s for the planted faults and the rest for the tests, DRC, LVS and extraction. driver_core and power_core each end SIGNOFF PASS on their own configurations (DRC, LVS, extraction and the isolation of the pair alone). 79 of 80 rows are met; only dr7_decision_time, which is pending, is not. The later commits change documents and doc/plots.py only.
 
-One `.ci/run` of commit 4b9c32b in a fresh clone, with an empty HOME, on 8 cores, ended SIGNOFF OPEN with exit 0 in 3475 s. driver_core and power_core each end SIGNOFF PASS on their own configurations (DRC, LVS, extraction and the isolation of the pair alone). In that run both cores are simulated as Magic extracts them (capacitance only), the detector, threshold_select, comparator and the kit's standard cells as schematics, and the sequencer as RTL in Icarus. The sign-off table labels the top level's netlist "schematic", but its cells.spice carries both cores as extracted by Magic. doc/datasheet.md gives every row at every corner. The table below gives the worst corner of the main rows from the same run.
+In that run both cores are simulated as Magic extracts them (capacitance only), the detector, threshold_select, comparator and the kit's standard cells as schematics, and the sequencer as RTL in Icarus. The sign-off table labels the top level's netlist "schematic", but its cells.spice carries both cores as extracted by Magic. doc/datasheet.md gives the main rows at every corner, and the run's build/signoff/hyaxbandpa/spec/table.md lists every row. The table below gives the worst corner of the main rows from the same run.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| S21 at 10 GHz (dB) | at least 12 | 13.74 | ss_hot |
-| S21 at 10 GHz, 30 mismatch samples (dB) | at least 11 | 13.34 | ss_hot |
-| Rollett K and mu, least from 1 to 30 GHz | above 1 | 33.7 and 1.0125 | ff_cold, ss_cold |
-| K and mu with Cn 10 % over, and at 1.32 V | above 1 | 5.65 and 2.15, mu 1.0125 | ss_cold |
-| K and mu with Cn 15 % under | above 1 | 3.59 and 1.0126 | ff_cold, ss_hot |
-| OP1dB (dBm) | at least 8 | 11.94 | ss_hot |
+| S21 at 10 GHz (dB) | at least 12 | 13.62 | ss_hot |
+| S21 at 10 GHz, 30 mismatch samples (dB) | at least 11 | 13.26 | ss_hot |
+| Rollett K and mu, least from 1 to 30 GHz | above 1 | 33.9 and 1.0125 | ff_cold, ss_cold |
+| K and mu with Cn 10 % over, and at 1.32 V | above 1 | 5.71 and 2.16, mu 1.0125 | ss_cold |
+| K and mu with Cn 15 % under | above 1 | 3.61 and 1.0126 | ff_cold, ss_hot |
+| OP1dB (dBm) | at least 8 | 11.99 | ss_hot |
 | PAE at OP1dB (%) | at least 10 | 28.2 | ss_hot |
-| Quiescent supply power (mW) | at most 25 | 22.2 | tt |
+| Quiescent supply power (mW) | at most 25 | 22.1 | tt |
 | Detector reading error after the trim (dB) | at most 2 | 1.23 | ff_cold |
-| Whole circuit, 0 dBm tone, output power (dBm) | at least 8 | 11.94 | ss_hot |
+| Whole circuit, 0 dBm tone, output power (dBm) | at least 8 | 12.11 | ss_hot |
 | Self-test pass, fail, done: tester's window / window wholly above the output / wholly below it | 1, 0, 1 / 0, 1, 1 / 0, 1, 1 | as the limit | all four |
-| Model gain against transistors (dB) | at most 0.5 | 0.140 | ss_hot |
+| Model gain against transistors (dB) | at most 0.5 | 0.146 | ss_hot |
 | Sequencer: logic failures, unknown outputs after reset, flow violations | 0 | 0, 0, 0 | |
 | Sequencer: worst setup and hold slack (ns) | at least 0 | 0.289, 0.031 | slow, fast |
-| Driver's own compression at OP1dB (dB) | at most 0.5 | 0.435 | ss_hot |
+| Driver's own compression at OP1dB (dB) | at most 0.5 | 0.416 | ss_hot |
 | Comparator decision from the clk pin, 2.5 mV overdrive (ns) | at most 0.5 | 0.633, missed | ss_cold |
-| S11 from 9.5 to 10.5 GHz (dB), stretch | at most -10 | -7.16, missed (tt -10.53) | ss_cold |
+| S11 from 9.5 to 10.5 GHz (dB), stretch | at most -10 | -7.16, missed (tt -10.54) | ss_cold |
 
-All four planted faults were caught in that run (566 s). driver_cn_uncrossed fails k_min (K = 0.74 at ss_cold, where the damping now holds the uncrossed driver closer to stability than before), detector_feedback_open fails detector_step_response (a step of 0.46 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.8 mW against 25, and its run prints the model's small-signal gain moved from 16.43 to 19.60 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
+All four planted faults were caught in that run (210 s). driver_cn_uncrossed fails k_min (K = 0.76 at ss_cold), detector_feedback_open fails detector_step_response (a step of 0.46 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.7 mW against 25, and its run prints the model's small-signal gain moved from 16.39 to 19.55 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
 
-In that run S21 peaks at 10.0 GHz at every corner, and the input match is centred at 10 GHz at tt. The power pair's peak drain-source voltage (2.72 V at ff_cold over the sweep, same run) is above the 1.5 V that the kit's model card gives for sg13_lv at every corner. It is the main reliability risk of the amplifier, and it is reported, not limited, as the specification asks.
+In that run S21 peaks at 10.0 GHz at every corner on the bench's 0.1 GHz grid, and the input match is centred at 10.0 GHz at tt (9.7 to 10.2 GHz at the other corners). The power pair's peak drain-source voltage (2.72 V at ff_cold over the sweep, same run) is above the 1.5 V that the kit's model card gives for sg13_lv at every corner. It is the main reliability risk of the amplifier, and it is reported, not limited, as the specification asks.
 
 ![S-parameters at the four corners](doc/img/sparam.png)
 
 ![Power sweep at the four corners](doc/img/power.png)
 
-The plots are drawn by doc/plots.py (`make plots RUN="..."`) from the same run, and the datasheet shows the rest (stability, AM/PM and the detector's error).
+The plots are drawn by doc/plots.py (`make plots RUN="..."`) from the same run, and the datasheet shows the rest (stability, AM/PM and the detector's error). The power bench measures -30 dBm and -5 to +2 dBm, so the curves leave the levels between them out.
 
-Each bench's time in that run, one run a corner with eight sharing the cores, in minutes:
+Each bench's CPU-minutes in that run: signoff ran two runs at a time, one on each core, and every run is one ngspice thread (or one Python or Icarus process), so a run's span from its first to its last file is its time on a core. The last column gives the same bench in the two-core CI run of 1930b93, before this release's decks.
 
-| Bench | tt | ss_hot | ss_cold | ff_cold | Other runs |
-|---|---|---|---|---|---|
-| top (trim search, railed run and self-test) | 9.8 | 9.2 | 17.0 | 11.1 | |
-| selftest_below | 10.6 | 8.9 | 10.2 | 10.7 | |
-| selftest_above | 10.0 | 8.2 | 10.1 | 9.1 | |
-| model | 10.2 | 10.6 | 15.1 | 11.0 | |
-| power | 16.9 | 14.6 | 23.1 | 16.4 | |
-| cm_stability | 15.2 | 12.8 | 22.7 | 16.1 | 15.0 at ss_cold, 1.32 V |
-| detector | 3.5 | 3.7 | | 3.6 | |
-| bias_step | 2.6 | 2.4 | 2.5 | 2.3 | |
-| quiescent | 1.3 | 1.0 | 1.2 | 1.6 | |
-| neutralization | 1.3 | | | | |
-| flow | 1.8 | | | | |
-| sparam_margin (new) | 0.1 | 0.1 | 0.2 | 0.1 | 0.1 each at 1.32 V |
-| sparam, comparator_decision, threshold_settle, detector_step, winding_q, logic | 0.3 or less | | | | |
-| sparam, 30 mismatch samples at ss_hot and 30 at ss_cold | | | | | 3.6 in all |
-| detector_mismatch, 30 samples at tt | | | | | 7.5 in all |
+| Bench | Runs | Minutes summed | tt | ss_hot | ss_cold | ff_cold | Other runs | 1930b93, summed |
+|---|---|---|---|---|---|---|---|---|
+| top (trim search, railed run and self-test) | 4 | 16.1 | 3.3 | 3.1 | 5.9 | 3.8 | | 36.5 |
+| selftest_above | 4 | 11.4 | 2.9 | 2.6 | 2.8 | 3.2 | | 23.8 |
+| selftest_below | 4 | 11.4 | 2.9 | 2.7 | 2.8 | 3.0 | | 27.2 |
+| model | 4 | 10.0 | 2.6 | 2.6 | 2.5 | 2.4 | | 30.5 |
+| power | 4 | 9.1 | 2.3 | 2.2 | 2.5 | 2.1 | | 45.0 |
+| detector | 3 | 6.6 | 2.3 | 2.2 | | 2.1 | | 8.6 |
+| cm_stability | 5 | 6.4 | 1.3 | 1.2 | 1.3 | 1.3 | 1.3 at ss_cold, 1.32 V | 48.9 |
+| detector_mismatch, 30 samples at tt | 30 | 4.1 | | | | | 4.1 | 4.2 |
+| sparam, with 30 mismatch samples at ss_hot and 30 at ss_cold | 66 | 2.2 | under 0.1 each | | | | 2.0 | 2.3 |
+| flow | 1 | 1.7 | 1.7 | | | | | 1.8 |
+| quiescent | 4 | 1.7 | 0.5 | 0.4 | 0.4 | 0.5 | | 3.3 |
+| bias_step | 4 | 1.2 | 0.3 | 0.3 | 0.3 | 0.3 | | 5.6 |
+| neutralization | 1 | 0.7 | 0.7 | | | | | under 1.5 |
+| detector_step | 5 | 0.6 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 at ff, 85 C, 1.08 V | under 1.5 |
+| comparator_decision, threshold_settle, sparam_margin, winding_q, logic | | 0.8 in all | | | | | | under 1.5 each |
+| fault power_mirror_ratio (runs the model bench at tt) | 1 | 3.3 | | | | | | 11.8 |
+| the other three faults | 3 | 0.5 in all | | | | | | under 1.5 each |
 
-`make main` runs the top bench at tt alone. In the run above it took 9.8 minutes with the cores shared.
+The runs sum to 88 minutes, about 44 minutes on two cores; the rest of the 2781 s, about 2.5 minutes, was not broken down. `make main` runs the top bench at tt alone; in the run above that bench took 3.3 minutes.
 
 ### Open items
 
 signoff/pending lists everything that is not met or not built, and CI prints it. In this release:
 
-- The comparator's decision takes 0.633 ns from the clk pin at ss_cold and 2.5 mV of overdrive (CI run of 4b9c32b), against the 0.5 ns that the plan sets (row dr7_decision_time, in signoff/pending). It used to be timed from the clock buffer's output inside the IP. Three attempts are recorded in doc/notes/comparator_clock_pin.md, and the port table states the measured time. Closing it needs a latch that decides in about 0.4 ns from a sharp clock edge at 1.08 V and -20 C. The real-number model still decides 0.5 ns after the edge.
-- The input match meets the S11 stretch row at tt only (-10.53 dB, sparam bench in the CI run of 4b9c32b). The MIM spread moves its centre by about 3 %, so the other corners reach -7.2 to -8.1 dB in the same run. Three attempts are recorded in doc/notes/passive_centring.md.
-- We judge the design on Magic's extraction, whose per-finger devices follow PSP's own scaling (doc/notes/device_description.md). Whether silicon does is not settled. On the kit's multi-finger card the pairs would be about 30 % over-neutralized (neutralization bench, CI run of 4b9c32b), which is beyond the 10 % that the margin rows cover, and if the kit's pre_layout = 1 allowance holds beyond Magic's wiring they would be up to about 19 % under-neutralized (`make device-cgd` on commit 686ada2), a little beyond the 15 % covered. A test structure with both pairs' fingers should settle it before tape-out. The schematic view, which has no wiring, is stable at every corner and at 1.32 V in the same schematic run, but its S21 at ss_hot is 10.6 dB (`signoff sim ... sparam --schematic` on the design of commit 45a5292), because the passives are centred on the extraction.
-- OP1dB at ff_cold is 13.89 dBm (power bench, CI run of 4b9c32b), close to the 14 dBm up to which the detector is judged (row r3_op1db_in_detector_range).
-- Every block's shortest testbench holds its rows at the crossings of `make crossings` (doc/notes/crossings.md), except dr7_decision_time, which is open at ss_cold already and reads up to 0.593 ns at the crossings (scratch configuration on commit 826c4af). In this release sparam and sparam_margin ran again at the four crossings on 4b9c32b, and comparator_decision at all twelve in a scratch configuration. bias_step, cm_stability, detector_step and threshold_settle were last run at the crossings on earlier commits. The closest row is S21 at ss_bcs_hot_low (12.42 dB, sparam crossing run on 4b9c32b).
+- The comparator's decision takes 0.633 ns from the clk pin at ss_cold and 2.5 mV of overdrive (CI run of c5d30c5), against the 0.5 ns that the plan sets (row dr7_decision_time, in signoff/pending). It used to be timed from the clock buffer's output inside the IP. Three attempts are recorded in doc/notes/comparator_clock_pin.md, and the port table states the measured time. Closing it needs a latch that decides in about 0.4 ns from a sharp clock edge at 1.08 V and -20 C. The real-number model still decides 0.5 ns after the edge.
+- The input match meets the S11 stretch row at tt only (-10.54 dB, sparam bench in the CI run of c5d30c5). The MIM spread moves its centre by about 3 %, so the other corners reach -7.2 to -8.1 dB in the same run. Three attempts are recorded in doc/notes/passive_centring.md.
+- We judge the design on Magic's extraction, whose per-finger devices follow PSP's own scaling (doc/notes/device_description.md). Whether silicon does is not settled. On the kit's multi-finger card the pairs would be about 30 % over-neutralized (neutralization bench, CI run of c5d30c5), which is beyond the 10 % that the margin rows cover, and if the kit's pre_layout = 1 allowance holds beyond Magic's wiring they would be up to about 19 % under-neutralized (`make device-cgd` on commit 686ada2), a little beyond the 15 % covered. A test structure with both pairs' fingers should settle it before tape-out. The schematic view, which has no wiring, is stable at every corner and at 1.32 V in the same schematic run, but its S21 at ss_hot is 10.6 dB (`signoff sim ... sparam --schematic` on the design of commit 45a5292), because the passives are centred on the extraction.
+- OP1dB at ff_cold is 13.90 dBm (power bench, CI run of c5d30c5), close to the 14 dBm up to which the detector is judged (row r3_op1db_in_detector_range).
+- Every block's shortest testbench holds its rows at the crossings of `make crossings` (doc/notes/crossings.md), except dr7_decision_time, which is open at ss_cold already and reads up to 0.593 ns at the crossings (scratch configuration on commit 826c4af). In the fourth release sparam and sparam_margin ran again at the four crossings on 4b9c32b, and comparator_decision at all twelve in a scratch configuration. In this release cm_stability, with its new deck, ran at the four crossings and at 1.32 V at each on c5d30c5, and met its rows everywhere. bias_step, detector_step and threshold_settle were last run at the crossings on earlier commits. The closest row is S21 at ss_bcs_hot_low (12.42 dB, sparam crossing run on 4b9c32b).
 - The comparator is specified at 2.5 mV of overdrive, and at 2.0 mV it made wrong decisions at several corners in the runs of doc/notes/comparator_wire_load.md, with the comparator of the third release. The headroom row for vth_hi covers it with 20 mV.
 - The detector device is 1 um long and is simulated with the quasi-static model. A scratch comparison with the non-quasi-static model, recorded in its note, showed 4 to 14 % more rectification, rising with temperature (doc/notes/detector_quasi_static_model.md).
 - The model holds the gain flat above its last table point (4.5 dBm in) and leaves out the bias settling after an enable (doc/notes/model.md, doc/notes/model_records.md).
-- CI on a two-core machine took 7632 s on commit 1930b93 (`taskset -c 0,1 .ci/run` in a fresh clone with an empty HOME), over its two-hour limit, led by cm_stability (48.9 CPU-minutes), power (45.0), top (36.5), model (30.5) and the two other self-test decks (51.0). This release takes the power bench to about a third of its time (150 s instead of 438 s at tt, side by side), the self-test decks to about four fifths (205 s instead of 254 s for the tester's window at tt, side by side) and bias_step to a third, and every whole-circuit run is about 16 % faster with the wide mirror fingers. The two-core time of this release was not measured. The CI run of 1397994 took 1157 s on 8 cores, against 3475 s for 4b9c32b, but that run was on another, slower machine, so the two cannot be compared directly, and half of its 106 summed run-minutes (about 53 minutes, plus the faults) is only an estimate of the two-core time on this machine. cm_stability and the model bench keep their decks, and a shorter deck for each is the next step (doc/notes/solver_settings.md).
+- CI on two cores took 2781 s (46 minutes) in the run named under Results, against 7632 s for commit 1930b93 measured the same way, and 3816 s for commit ac4a3ee, which had every deck of this release except the shorter cm_stability and model decks. It is within the 75 minutes that CI aims at on two cores, so that the 8 to 12 GHz band and the drawn self-test path still fit later, but over the specification's aim of 30 minutes by 16 minutes. The self-test decks (top, selftest_below, selftest_above: 38.9 of the 88 CPU-minutes) now set it; each simulates 77.5 ns of the whole circuit with the sequencer, which the self-test itself fixes. cm_stability's tone rows moved by more than a tenth of their margin with the shorter deck, because the old deck's figure was solver residue; the deck is kept on a comparison with a tighter fixed-step run, which doc/notes/solver_settings.md records beside the old figures.
 
 ## Design
 
 ### Signal path
 
-Both stages are differential NMOS pairs at 0.13 um. The driver (class A, 96 um a side) runs at 8.76 mA and the power pair (class AB, 160 um a side) at 7.07 mA quiescent (quiescent bench at tt in the CI run of 4b9c32b, extracted cores). Each pair carries two cross-coupled cap_cmim neutralization capacitors, from the drain of one side to the gate of the other, which cancel the differential part of Cgd. As in "A Two-Stage X-Band 20.7-dBm Power Amplifier in 40-nm CMOS Technology" (Section 2.2), they sit at the minimum of the pair's simulated S12. On the kit's multi-finger card that minimum is at 36 fF for the driver and 59 fF for the power pair (neutralization bench at tt, CI run of 4b9c32b), and on the schematic, which has one device a finger but no wiring, at 44.0 fF and 72.5 fF (`make device-cgd` on commit 686ada2). On the drawn cores, which is what the specification's rows are judged on, it is at 47 fF and 77 fF, and both cores carry Cn within 0.2 % of it (neutralization bench at tt, CI run of 4b9c32b; see Layout). The `neutralization` bench prints both optima every run, and its rows hold Cn within 5 % of the extracted one.
+Both stages are differential NMOS pairs at 0.13 um. The driver (class A, 96 um a side) runs at 8.73 mA and the power pair (class AB, 160 um a side) at 7.04 mA quiescent (quiescent bench at tt in the CI run of c5d30c5, extracted cores). Each pair carries two cross-coupled cap_cmim neutralization capacitors, from the drain of one side to the gate of the other, which cancel the differential part of Cgd. As in "A Two-Stage X-Band 20.7-dBm Power Amplifier in 40-nm CMOS Technology" (Section 2.2), they sit at the minimum of the pair's simulated S12. On the kit's multi-finger card that minimum is at 36 fF for the driver and 59 fF for the power pair (neutralization bench at tt, CI run of c5d30c5), and on the schematic, which has one device a finger but no wiring, at 44.0 fF and 72.5 fF (`make device-cgd` on commit 686ada2). On the drawn cores, which is what the specification's rows are judged on, it is at 47 fF and 77 fF, and both cores carry Cn within 0.2 % of it (neutralization bench at tt, CI run of c5d30c5; see Layout). The `neutralization` bench prints both optima every run, and its rows hold Cn within 5 % of the extracted one.
 
 The baluns and the interstage transformer are lumped models of coupled windings (ngspice K elements) with no node shared between primary and secondary, so the drain supply tap never touches the gate bias tap. A tapped winding is two halves coupled at 0.7, as in an interleaved winding. The primary-to-secondary coupling is 0.75. Each winding has 0.5 ohm per nH of series resistance and a parallel resistance that sets its Q to 10 at 10 GHz, and the `winding_q` bench reads those element values back. transformer_inter has no tuning capacitor. The power pair's gate capacitance, which grows with drive, pulls the interstage resonance from about 11 GHz toward 10 GHz and so cancels most of the driver's soft compression (doc/notes/power_stage_common_mode_compression.md).
 
 Each power gate has about 350 ohm of rppd to its tap in transformer_inter. The pairs' neutralization cannot be trusted to better than some tens of percent (see Layout), and the power pair's loop goes unstable near 8.5 GHz when it is under-neutralized and near 10.5 GHz when it is over-neutralized (sparam_margin bench on the third release's design, run in this release, doc/notes/neutralization_margin.md). Both edges lie close to the carrier, so only a broadband loss holds them, and this one keeps the amplifier unconditionally stable with both pairs' Cn 10 % over or 15 % under its drawn value at every corner and at 1.32 V at the slow corners, for about 3 dB of S21 at ss_hot together with the re-centring below (16.73 dB in the CI run of 2bbae9d, 13.74 dB in the CI run of 4b9c32b; `sparam_margin` bench, doc/notes/neutralization_margin.md). The second release had 790 ohm there, which only covered the worst-case MIM at the slow corners at 1.32 V (doc/notes/interstage_gate_damping.md).
 
-The passives were re-centred on the extracted cores in the fourth release. transformer_inter's primary is 0.146 nH a half, which puts the S21 peak at 10.0 GHz at every corner (sparam bench, CI run of 4b9c32b) and keeps the interstage above the power pair's small-signal gate capacitance, so its growth with drive does not pull the driver's load off the carrier (doc/notes/passive_centring.md, doc/notes/driver_compression.md). balun_in's secondary capacitor centres the input match at 10 GHz at tt. Each drain tap is a node of its own, reached from the supply bus through its feed line, with a damped cap_cmim trap that brings the winding's common-mode inductance to series resonance at 20 GHz. The drains' even harmonics then return to vss next to the pair instead of through the rail. That cut the 20 GHz ripple on vdd at OP1dB from 84 mV to 13.7 to 14.9 mV on the extracted cores (power bench, CI run of 4b9c32b), took the common mode off the driver's drains (which had been the real cause of its compression) and lowered the power pair's peak drain-source voltage (doc/notes/drain_tap_trap.md, doc/notes/driver_compression.md).
+The passives were re-centred on the extracted cores in the fourth release. transformer_inter's primary is 0.146 nH a half, which puts the S21 peak at 10.0 GHz at every corner (sparam bench, CI run of c5d30c5) and keeps the interstage above the power pair's small-signal gate capacitance, so its growth with drive does not pull the driver's load off the carrier (doc/notes/passive_centring.md, doc/notes/driver_compression.md). balun_in's secondary capacitor centres the input match at 10 GHz at tt. Each drain tap is a node of its own, reached from the supply bus through its feed line, with a damped cap_cmim trap that brings the winding's common-mode inductance to series resonance at 20 GHz. The drains' even harmonics then return to vss next to the pair instead of through the rail. That cut the 20 GHz ripple on vdd at OP1dB from 84 mV to 13.5 to 14.9 mV on the extracted cores (power bench, CI run of c5d30c5), took the common mode off the driver's drains (which had been the real cause of its compression) and lowered the power pair's peak drain-source voltage (doc/notes/drain_tap_trap.md, doc/notes/driver_compression.md).
 
 ### Bias
 
@@ -114,7 +116,7 @@ driver_core and power_core are drawn by one KLayout script, layout/cores.py, on 
 
 ![power_core layout](doc/img/power_core_layout.png)
 
-Magic extracts every finger as a device of its own (w = 2u, ng = 1, pre_layout = 0), and the schematics now describe each pair side the same way, one device a finger with its own mismatch draw, which netgen merges for lvs. The kit's multi-finger card divides the outer fringe by ng, so a device of 48 or 80 fingers would carry the fringe of one finger only. Each extracted finger has 0.39 fF more fringe than that, and pre_layout = 0 takes 0.23 fF of it back through a shorter overlap, so the two descriptions differ by 0.16 fF a finger (7.7 fF a driver side, 13.5 fF a power side, `make device-cgd` on commit 686ada2), and the extracted wiring adds about a fifth of the shift in Cn. PSP itself scales the fringe with every finger, so we judge the design on the extraction, as the specification asks, and Cn is centred on it. On the multi-finger card the same Cn would over-neutralize the pairs by 29.7 % and 31.1 % at tt (neutralization bench, CI run of 4b9c32b, doc/notes/device_description.md).
+Magic extracts every finger as a device of its own (w = 2u, ng = 1, pre_layout = 0), and the schematics now describe each pair side the same way, one device a finger with its own mismatch draw, which netgen merges for lvs. The kit's multi-finger card divides the outer fringe by ng, so a device of 48 or 80 fingers would carry the fringe of one finger only. Each extracted finger has 0.39 fF more fringe than that, and pre_layout = 0 takes 0.23 fF of it back through a shorter overlap, so the two descriptions differ by 0.16 fF a finger (7.7 fF a driver side, 13.5 fF a power side, `make device-cgd` on commit 686ada2), and the extracted wiring adds about a fifth of the shift in Cn. PSP itself scales the fringe with every finger, so we judge the design on the extraction, as the specification asks, and Cn is centred on it. On the multi-finger card the same Cn would over-neutralize the pairs by 29.7 % and 31.1 % at tt (neutralization bench, CI run of c5d30c5, doc/notes/device_description.md).
 
 ### Detector
 
@@ -136,11 +138,11 @@ Three benches check it:
 
 ### Real-number model
 
-model/hyaxbandpa_model.sv models the amplifier as the input tone times a complex gain, interpolated in AM/AM and AM/PM tables for each enable state (both off, driver only, both on). Its detector settles first-order toward det_zero plus the trimmed square-law step of the output power, up to its ceiling, and its comparator reads a quarter of that against the selected threshold on each clock edge. The `model` bench makes the tables at each corner from the whole circuit on transistors, on a 3 dB grid, and runs the model in Icarus at the midpoints of the grid and at the 0 dBm tester tone, which are not table points, and prints the worst gain difference. Longer records (dense curves over supply and temperature) come from `make model-records` and are kept in doc/notes/model_records.md. doc/notes/model.md gives the equations and the table format. The planted fault `power_mirror_ratio` (the power pair's bias diode drawn at half its size) is caught by the model's idle supply power, and its run prints the moved gain table.
+model/hyaxbandpa_model.sv models the amplifier as the input tone times a complex gain, interpolated in AM/AM and AM/PM tables for each enable state (both off, driver only, both on). Its detector settles first-order toward det_zero plus the trimmed square-law step of the output power, up to its ceiling, and its comparator reads a quarter of that against the selected threshold on each clock edge. The `model` bench makes the tables at each corner from the whole circuit on transistors, on a 3 dB grid that one transient steps through, and runs the model in Icarus at the midpoints of the grid and at the 0 dBm tester tone, which are not table points, and prints the worst gain difference. Longer records (dense curves over supply and temperature) come from `make model-records` and are kept in doc/notes/model_records.md. doc/notes/model.md gives the equations and the table format. The planted fault `power_mirror_ratio` (the power pair's bias diode drawn at half its size) is caught by the model's idle supply power, and its run prints the moved gain table.
 
 ### Threshold select and comparator
 
-Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator is a static PMOS preamplifier (gain 4.0 at ss_cold, operating point of the schematic in doc/notes/comparator_wire_load.md) ahead of a PMOS-input StrongARM latch, whose outputs set an SR latch directly. The preamplifier keeps the StrongARM's input level where it integrates fastest and shields the thresholds from kickback. The latch NMOS are 0.3 um long, because the kit's NMOS conducts several times more at that length near threshold than at 0.13 um. cmp_out is high when det_half is above the selected threshold. A kit sg13g2_inv_16 at the clk pin drives the clock route, and the comparator evaluates while that inverted clock is low, so no other stage lies between the pin and the latch. A 10 um square cap_cmim holds the preamplifier's bias node when a threshold steps. The nets between the self-test blocks and to their pads carry estimated wire loads (design/selftest_wire_load.spice, Metal2 at 0.15 fF/um). From the pin the decision takes 0.633 ns at ss_cold and 2.5 mV of overdrive, against the 0.5 ns that the plan sets (comparator_decision bench in the CI run of 4b9c32b, schematic comparator). doc/notes/comparator_decision_time.md, comparator_wire_load.md and comparator_clock_pin.md record the attempts.
+Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator is a static PMOS preamplifier (gain 4.0 at ss_cold, operating point of the schematic in doc/notes/comparator_wire_load.md) ahead of a PMOS-input StrongARM latch, whose outputs set an SR latch directly. The preamplifier keeps the StrongARM's input level where it integrates fastest and shields the thresholds from kickback. The latch NMOS are 0.3 um long, because the kit's NMOS conducts several times more at that length near threshold than at 0.13 um. cmp_out is high when det_half is above the selected threshold. A kit sg13g2_inv_16 at the clk pin drives the clock route, and the comparator evaluates while that inverted clock is low, so no other stage lies between the pin and the latch. A 10 um square cap_cmim holds the preamplifier's bias node when a threshold steps. The nets between the self-test blocks and to their pads carry estimated wire loads (design/selftest_wire_load.spice, Metal2 at 0.15 fF/um). From the pin the decision takes 0.633 ns at ss_cold and 2.5 mV of overdrive, against the 0.5 ns that the plan sets (comparator_decision bench in the CI run of c5d30c5, schematic comparator). doc/notes/comparator_decision_time.md, comparator_wire_load.md and comparator_clock_pin.md record the attempts.
 
 ## Ports
 

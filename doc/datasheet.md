@@ -52,42 +52,45 @@ The corners that every result below is judged at are tt (1.2 V, 27 C), ss_hot (1
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 4b9c32b in a fresh clone with an empty HOME, on 8 cores (`make check`, which is `signoff run` on every configuration). In that run driver_core and power_core are the netlists that Magic extracted from their drawn layouts (capacitance only). The detector, threshold_select, comparator and the kit's standard cells are schematics, and the sequencer is RTL in Icarus. The sign-off table labels the top level's netlist "schematic", while its cells.spice carries both cores as extracted by Magic. An empty cell is a corner at which the row is not set.
+Every figure below comes from one `.ci/run` of commit c5d30c5 in a fresh clone with an empty HOME, on two cores (`taskset -c 0,1 .ci/run`; `make check`, which is `signoff run` on every configuration). In that run driver_core and power_core are the netlists that Magic extracted from their drawn layouts (capacitance only). The detector, threshold_select, comparator and the kit's standard cells are schematics, and the sequencer is RTL in Icarus. The sign-off table labels the top level's netlist "schematic", while its cells.spice carries both cores as extracted by Magic. An empty cell is a corner at which the row is not set.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| S21 at 10 GHz (dB) | at least 12 | 16.43 | 13.74 | 15.81 | 17.99 | extracted cores |
-| S21 at 10 GHz, worst of 30 mismatch samples (dB) | at least 11 | | 13.34 | 15.31 | | extracted cores |
-| Rollett K, least from 1 to 30 GHz | above 1 | 7657 | 44.0 | 43.7 | 33.7 | extracted cores |
+| S21 at 10 GHz (dB) | at least 12 | 16.39 | 13.62 | 15.73 | 17.96 | extracted cores |
+| S21 at 10 GHz, worst of 30 mismatch samples (dB) | at least 11 | | 13.26 | 15.31 | | extracted cores |
+| Rollett K, least from 1 to 30 GHz | above 1 | 7718 | 44.4 | 43.9 | 33.9 | extracted cores |
 | mu, least from 1 to 30 GHz | above 1 | 1.015 | 1.013 | 1.013 | 1.018 | extracted cores |
-| Rollett K at 1.32 V | above 1 | | 21.0 | 19.1 | | extracted cores |
-| Rollett K, both pairs' Cn 10 % over | above 1 | 35.1 | 7.23 | 5.65 | 1766 | extracted cores |
-| Rollett K, Cn 10 % over, at 1.32 V | above 1 | | 3.21 | 2.15 | | extracted cores |
-| Rollett K, both pairs' Cn 15 % under | above 1 | 18.0 | 153 | 83.1 | 3.59 | extracted cores |
-| Rollett K, Cn 15 % under, at 1.32 V | above 1 | | 247 | 130 | | extracted cores |
+| Rollett K at 1.32 V | above 1 | | 21.1 | 19.1 | | extracted cores |
+| Rollett K, both pairs' Cn 10 % over | above 1 | 35.2 | 7.34 | 5.71 | 1782 | extracted cores |
+| Rollett K, Cn 10 % over, at 1.32 V | above 1 | | 3.23 | 2.16 | | extracted cores |
+| Rollett K, both pairs' Cn 15 % under | above 1 | 18.1 | 155 | 83.9 | 3.61 | extracted cores |
+| Rollett K, Cn 15 % under, at 1.32 V | above 1 | | 249 | 131 | | extracted cores |
 | mu, least over the Cn cases and supplies | above 1 | 1.015 | 1.012 | 1.012 | 1.018 | extracted cores |
-| S11 from 9.5 to 10.5 GHz (dB), stretch | at most -10 | -10.53 | -7.52 | -7.16 | -8.06 | extracted cores, missed at three corners |
-| OP1dB (dBm) | at least 8 | 13.13 | 11.94 | 12.43 | 13.89 | extracted cores |
-| PAE at OP1dB (%) | at least 10 | 30.1 | 28.2 | 30.9 | 30.2 | extracted cores |
-| Peak PAE (%), stretch | at least 18 | 30.1 | | | | extracted cores |
+| Drain common-mode swing 7 to 10 ns after a gate kick against the first 2 ns, driver, power pair | at most 0.1 | 0.00046, 0.00013 | 0.0025, 0.0012 | 0.00039, 0.00013 | 0.00019, 0.00011 | extracted cores |
+| The same at 1.32 V | at most 0.1 | | | 0.00060, 0.00012 | | extracted cores |
+| The same under the 0 dBm tone, averaged over a period of the tone | at most 0.1 | 0.00075, 0.00038 | 0.0012, 0.00045 | 0.0011, 0.00049 | 0.00043, 0.00028 | extracted cores |
+| S11 from 9.5 to 10.5 GHz (dB), stretch | at most -10 | -10.54 | -7.53 | -7.16 | -8.05 | extracted cores, missed at three corners |
+| OP1dB (dBm) | at least 8 | 13.15 | 11.99 | 12.47 | 13.90 | extracted cores |
+| PAE at OP1dB (%) | at least 10 | 30.1 | 28.2 | 31.0 | 30.3 | extracted cores |
+| Peak PAE (%), stretch | at least 18 | 30.2 | | | | extracted cores |
 | Power pair peak Vds at OP1dB (V), reported | none | 2.28 | 2.00 | 2.06 | 2.52 | extracted cores |
 | Power pair peak Vds over the sweep to +2 dBm in (V), reported | none | 2.44 | 2.10 | 2.21 | 2.72 | extracted cores |
-| vdd ripple at 20 GHz at OP1dB (mV) | at most 30 | 14.6 | 14.2 | 13.7 | 14.9 | extracted cores |
-| Driver's own compression at OP1dB (dB) | at most 0.5 | 0.06 | 0.43 | 0.18 | -0.21 | extracted cores |
-| Quiescent supply power (mW) | at most 25 | 22.2 | | | | extracted cores |
-| Bias settling after en_drv, en_pwr (ns) | at most 16 | 9.96, 10.28 | 12.26, 12.53 | 12.21, 12.65 | 8.19, 8.52 | extracted cores |
+| vdd ripple at 20 GHz at OP1dB (mV) | at most 30 | 14.5 | 14.0 | 13.5 | 14.9 | extracted cores |
+| Driver's own compression at OP1dB (dB) | at most 0.5 | 0.06 | 0.42 | 0.17 | -0.21 | extracted cores |
+| Quiescent supply power (mW) | at most 25 | 22.1 | | | | extracted cores |
+| Bias settling after en_drv, en_pwr (ns) | at most 16 | 9.96, 10.28 | 12.27, 12.55 | 12.21, 12.65 | 8.19, 8.53 | extracted cores |
 | Detector reading error from -5 dBm to OP1dB, after the trim (dB) | at most 2 | 0.65 | 0.79 | | 1.23 | schematic |
 | Detector settling to 1 % (ns) | at most 10 | 4.62 | 7.93 | 5.59 | 3.95 | schematic |
 | Comparator decision from the clk pin at 2.5 mV overdrive (ns) | at most 0.5 | | | 0.633 | | schematic, missed |
-| Whole circuit, 0 dBm tone, output power (dBm) | at least 8 | 13.68 | 11.94 | 12.94 | 14.64 | extracted cores |
+| Whole circuit, 0 dBm tone, output power (dBm) | at least 8 | 13.67 | 12.11 | 12.96 | 14.57 | extracted cores |
 | Headroom of the detector's ceiling over vth_hi (mV) | at least 20 | 49.2 | 52.6 | 56.3 | 40.9 | extracted cores |
 | Self-test, tester's window: pass, fail, done | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | extracted cores, sequencer in d_cosim |
 | Self-test, window wholly above the output: pass, fail, done | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | extracted cores, sequencer in d_cosim |
 | Self-test, window wholly below the output: pass, fail, done | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | extracted cores, sequencer in d_cosim |
 | Self-test with the detector forced to its ceiling: fail | 1 | 1 | 1 | 1 | 1 | extracted cores, sequencer in d_cosim |
-| Model gain against transistors (dB) | at most 0.5 | 0.081 | 0.140 | 0.074 | 0.061 | model against extracted cores |
-| Model phase against transistors (deg), reported | none | 0.59 | 0.62 | 0.62 | 0.55 | model against extracted cores |
-| Model idle supply power (mW) | at most 25 | 22.0 | | | | model, tables from extracted cores |
+| Model gain against transistors (dB) | at most 0.5 | 0.080 | 0.146 | 0.076 | 0.059 | model against extracted cores |
+| Model phase against transistors (deg), reported | none | 0.58 | 0.62 | 0.62 | 0.54 | model against extracted cores |
+| Model idle supply power (mW) | at most 25 | 21.9 | | | | model, tables from extracted cores |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL |
 | Flow violations | 0 | 0 | | | | routed sequencer |
 | Setup and hold slack, slow corner (ns) | at least 0 | 0.289, 0.135 | | | | routed sequencer, 1.08 V, 125 C |
@@ -100,9 +103,9 @@ The detector bench runs once for each process, over supply and temperature, so s
 | driver_core | at most -30 | -60.9 | -37.6 | -38.7 | -37.9 |
 | power_core | at most -30 | -58.1 | -34.8 | -35.9 | -34.8 |
 
-All four planted faults were caught in that run (566 s). driver_cn_uncrossed fails k_min (K = 0.74 at ss_cold), detector_feedback_open fails detector_step_response (a step of 0.46 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.8 mW against 25, and its run prints the model's small-signal gain moved from 16.43 to 19.60 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
+All four planted faults were caught in that run (210 s). driver_cn_uncrossed fails k_min (K = 0.76 at ss_cold), detector_feedback_open fails detector_step_response (a step of 0.46 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.7 mW against 25, and its run prints the model's small-signal gain moved from 16.39 to 19.55 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
 
-Each whole-circuit self-test deck simulates 77.5 ns at reltol = 1e-3 with 5 ps steps (doc/notes/solver_settings.md). In this run, with eight runs sharing the eight cores, a top bench took 9 to 17 minutes a corner with its trim search and railed run, and a window-moved deck 8 to 11 minutes, inside the 60 minutes a run that the configuration's patience of 2 allows.
+Each whole-circuit self-test deck simulates 77.5 ns with the trapezoidal rule at reltol = 1e-3 and a 10 ps step limit (doc/notes/solver_settings.md). In this run, with one run on each of the two cores, a top bench took 3.1 to 5.9 minutes a corner with its trim search and railed run, and a window-moved deck 2.6 to 3.2 minutes, inside the 60 minutes a run that the configuration's patience of 2 allows.
 
 ## Self-test
 
@@ -113,7 +116,7 @@ A tester screens the saturated output power with the part in its socket and no R
 3. Thresholds. A reading is P0 + 10 log10((det_out - det_zero) / V0), so the level for a power P is det_zero + V0 10^((P - P0)/10). vth_lo is a quarter of the level for 8 dBm. vth_hi is a quarter of the level for 15.3 dBm + 20 log10(vdd / 1.2 V), which lies above the saturated output at that supply and below the detector's ceiling, so that a part whose detector has railed fails.
 4. Sequence. With rst_n high and test_mode high, it applies the 0 dBm tone and the 500 MHz clock and raises start. The sequencer runs the 38 cycles below and sets done, with pass when the output lies inside the window and fail otherwise. Both enables stay on after done, so the tester can read det_out at leisure, until it lowers test_mode, resets or starts again.
 
-As an example at tt, in the top bench of the run named under Results (its own trim, extracted cores), the trim lands at 0.463 V, det_zero is 0.131 V, vth_lo is 0.070 V and vth_hi 0.234 V, and the saturated output of 13.7 dBm sits at 0.180 V on the comparator's scale.
+As an example at tt, in the top bench of the run named under Results (its own trim, extracted cores), the trim lands at 0.463 V, det_zero is 0.131 V, vth_lo is 0.070 V and vth_hi 0.234 V, and the saturated output of 13.7 dBm sits at 0.179 V on the comparator's scale.
 
 | Clock edge after the start edge S | Sequencer |
 |---|---|

@@ -78,6 +78,19 @@ Those runs were made later, on commit 2bbae9d with the cores as Magic extracts t
 
 r8_driver_cm_high_supply and r8_power_cm_high_supply (at most 0.1) are met at all four, at 0.00036 and 0.00013 at most (ss_cold_high), and so are the other four rows of the testbench in these runs.
 
+In the fifth release cm_stability got a shorter deck (each pair kicked in a run of its own, tone runs at a fixed 4 ps step; doc/notes/solver_settings.md), whose tone figures are far smaller because the old ones were mostly solver residue. It ran at the four crossings and at 1.32 V at each, on commit c5d30c5 with the cores as Magic extracts them, in one call of `signoff sim crossings/hyaxbandpa.toml cm_stability --corner ss_cold_high,ff_hot_low,ff_wcs_cold_high,ss_bcs_hot_low --samples 0 -j 6`. Every run took 79 to 165 s on a core of its own, and all six rows are met at every crossing:
+
+| Crossing | drv_cm_decay | pwr_cm_decay | drv_cm_decay_tone | pwr_cm_decay_tone |
+|---|---|---|---|---|
+| ss_cold_high | 0.00060 | 0.00012 | 0.0011 | 0.00051 |
+| ff_hot_low | 0.00033 | 0.00012 | 0.00051 | 0.00030 |
+| ff_wcs_cold_high | 0.00057 | 0.00012 | 0.00098 | 0.00043 |
+| ss_bcs_hot_low | 0.0023 | 0.0012 | 0.00061 | 0.00029 |
+| ff_hot_low at 1.32 V | 0.00020 | 0.000057 | 0.00049 | 0.00028 |
+| ss_bcs_hot_low at 1.32 V | 0.00022 | 0.000059 | 0.00054 | 0.00025 |
+
+ss_cold_high and ff_wcs_cold_high are already at 1.32 V, and their second run for the 1.32 V rows gave the same figures.
+
 ### detector_step
 
 Figures from the pass before, on the same commit and the same detector schematic.

@@ -8,7 +8,7 @@ signoff applies `[spice] options` of signoff/hyaxbandpa.toml (`reltol=1e-4`) to 
 
 ## Rule
 
-A looser setting is kept for a bench only where every figure that a row judges moves by less than a tenth of its margin to the limit, at tt and at ss_cold. A 0 or 1 figure must not change. The figures below come from `signoff sim signoff/hyaxbandpa.toml BENCH --corner C --samples 0` on commit 0f7fa19 with the extracted cores. The new self-test settings were first run on the decks that those runs wrote, with only the option and transient lines changed, and then through `signoff sim` as committed (top at tt gave the same figures as the hand run). The machine was shared with up to ten other runs on eight cores, so the times are wall times of one run beside others and compare only roughly.
+A looser setting is kept for a bench only where every figure that a row judges moves by less than a tenth of its margin to the limit, at tt and at ss_cold. A 0 or 1 figure must not change. cm_stability's tone runs are the one exception, kept on a comparison with a tighter fixed-step reference instead of the old deck, whose tone figure was not converged; its section gives both comparisons. The figures below come from `signoff sim signoff/hyaxbandpa.toml BENCH --corner C --samples 0` on commit 0f7fa19 with the extracted cores. The new self-test settings were first run on the decks that those runs wrote, with only the option and transient lines changed, and then through `signoff sim` as committed (top at tt gave the same figures as the hand run). The machine was shared with up to ten other runs on eight cores, so the times are wall times of one run beside others and compare only roughly.
 
 ## Self-test decks (top, selftest_below, selftest_above)
 
