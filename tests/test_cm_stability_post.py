@@ -1,6 +1,5 @@
 import math
 import os
-import shutil
 import sys
 
 import numpy as np
@@ -10,19 +9,31 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "meas"))
 import cm_stability_post as post  # noqa: E402
 from rfmeas import MeasurementError  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
 STEP = 2e-12
 T = np.arange(0, 13e-9 + STEP / 2, STEP)
 
 
-def ringing(start, tau, freq=3.3e9, amplitude=0.1):
+def ringing(start, tau, freq=3.3e9, amplitude=0.1, t=T):
     """A kick response from start: a sine at freq whose envelope is exp(-(t - start) / tau)."""
-    after = np.clip(T - start, 0, None)
-    return np.where(T >= start, amplitude * np.exp(-after / tau) * np.sin(2 * math.pi * freq * after), 0.0)
+    after = np.clip(t - start, 0, None)
+    return np.where(t >= start, amplitude * np.exp(-after / tau) * np.sin(2 * math.pi * freq * after), 0.0)
 
 
-def tone_residue():
-    return 0.005 * np.cos(2 * math.pi * 20e9 * T + 0.4) + 0.002 * np.cos(2 * math.pi * 10e9 * T)
+def tone_residue(t=T):
+    return 0.005 * np.cos(2 * math.pi * 20e9 * t + 0.4) + 0.002 * np.cos(2 * math.pi * 10e9 * t)
+
+
+def write_kick_record(folder, stop=13.1e-9, garbled_row=None):
+    """cm_kick_tone.txt as the deck's wrdata writes it: a 25 ps grid to stop, the driver's kick
+    response with an envelope tau of 1.5 ns and the power pair's of 3 ns, each with a tone residue
+    of opposite sign. garbled_row spoils one number."""
+    t = np.arange(0, stop + 12.5e-12, 25e-12)
+    drv = ringing(3e-9, 1.5e-9, t=t) + tone_residue(t)
+    pwr = ringing(3e-9, 3e-9, t=t) - tone_residue(t)
+    rows = [f" {a:.10e} {b:.10e} {c:.10e}" for a, b, c in zip(t, drv, pwr)]
+    if garbled_row is not None:
+        rows[garbled_row] = rows[garbled_row].replace(".", "#", 2)
+    (folder / "cm_kick_tone.txt").write_text("\n".join(rows) + "\n")
 
 
 def test_period_average_removes_the_tone():
@@ -52,17 +63,17 @@ def test_growing_response_reads_above_one():
 
 
 def test_record_from_a_run_folder(tmp_path, monkeypatch):
-    # a 25 ps record to 13.1 ns: driver envelope tau 1.5 ns, power 3 ns, a tone residue of opposite sign in each
-    shutil.copy(os.path.join(CASES, "cm_kick_tone_ringing.txt"), tmp_path / "cm_kick_tone.txt")
+    write_kick_record(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     result = post.main()
     assert result["drv_cm_decay_tone"] == pytest.approx(math.exp(-7 / 1.5), rel=0.25)
     assert result["pwr_cm_decay_tone"] == pytest.approx(math.exp(-7 / 3), rel=0.25)
 
 
-@pytest.mark.parametrize("case", ["cm_kick_tone_short.txt", "cm_kick_tone_garbled.txt"])
-def test_bad_record_fails(tmp_path, monkeypatch, case):
-    shutil.copy(os.path.join(CASES, case), tmp_path / "cm_kick_tone.txt")
+@pytest.mark.parametrize("record", [{"stop": 10.975e-9}, {"garbled_row": 200}])
+def test_bad_record_fails(tmp_path, monkeypatch, record):
+    # a record that ends before the late window, and one with a number spoilt at 5 ns
+    write_kick_record(tmp_path, **record)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
         post.main()
