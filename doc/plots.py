@@ -66,9 +66,9 @@ def power_sweep(spec, out, label):
     fig, (pout, pae) = plt.subplots(1, 2, figsize=(9, 3.4))
     for corner in CORNERS:
         sweep = power_post.sweep(os.path.join(spec, "power", corner))
-        _, pout_dbm, pae_pct = split_at_gaps(sweep["pin"], sweep["pout"], sweep["pae"])
-        line = pout.plot(*split_at_gaps(sweep["pin"], sweep["pout"]), marker=".", label=corner)[0]
-        pae.plot(pout_dbm, pae_pct, marker=".", label=corner, color=line.get_color())
+        pin, pout_dbm, pae_pct = split_at_gaps(sweep["pin"], sweep["pout"], sweep["pae"])
+        pout.plot(pin, pout_dbm, marker=".", label=corner)
+        pae.plot(pout_dbm, pae_pct, marker=".", label=corner)
     pout.set(xlabel="available input power (dBm)", ylabel="output power (dBm)")
     pae.set(xlabel="output power (dBm)", ylabel="PAE (%)")
     finish(fig, (pout, pae), f"10 GHz power sweep, cores extracted, power bench of {label}", out)

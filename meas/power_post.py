@@ -49,9 +49,9 @@ def record_until(w, end):
     t = w["t"]
     if not t[0] < end <= t[-1]:
         raise MeasurementError(f"{end:g} s lies outside the record")
-    keep = t < end
-    return {name: np.append(wave[keep], end if name == "t" else np.interp(end, t, wave))
-            for name, wave in w.items()}
+    names = [name for name in w if name != "t"]
+    cut = rfmeas.segment(t, [w[name] for name in names], t[0], end)
+    return {"t": cut[0], **dict(zip(names, cut[1:]))}
 
 
 def level_figures(w):
