@@ -100,7 +100,7 @@ Both stages are differential NMOS pairs at 0.13 um. The driver (class A, 96 um a
 
 The baluns and the interstage transformer are lumped models of coupled windings (ngspice K elements) with no node shared between primary and secondary, so the drain supply tap never touches the gate bias tap. A tapped winding is two halves coupled at 0.7, as in an interleaved winding. The primary-to-secondary coupling is 0.75. Each winding has 0.5 ohm per nH of series resistance and a parallel resistance that sets its Q to 10 at 10 GHz, and the `winding_q` bench reads those element values back. transformer_inter has no tuning capacitor. The power pair's gate capacitance, which grows with drive, pulls the interstage resonance from about 11 GHz toward 10 GHz and so cancels most of the driver's soft compression (doc/notes/power_stage_common_mode_compression.md).
 
-Each power gate has about 350 ohm of rppd to its tap in transformer_inter. The pairs' neutralization cannot be trusted to better than some tens of percent (see Layout), and the power pair's loop goes unstable near 8.5 GHz when it is under-neutralized and near 10.5 GHz when it is over-neutralized (sparam_margin bench on the third release's design, run in this release, doc/notes/neutralization_margin.md). Both edges lie close to the carrier, so only a broadband loss holds them, and this one keeps the amplifier unconditionally stable with both pairs' Cn 10 % over or 15 % under its drawn value at every corner and at 1.32 V at the slow corners, for about 3 dB of S21 at ss_hot together with the re-centring below (16.73 dB in the CI run of 2bbae9d, 13.74 dB in the CI run of 4b9c32b; `sparam_margin` bench, doc/notes/neutralization_margin.md). The second release had 790 ohm there, which only covered the worst-case MIM at the slow corners at 1.32 V (doc/notes/interstage_gate_damping.md).
+Each power gate has about 350 ohm of rppd to its tap in transformer_inter. The pairs' neutralization cannot be trusted to better than some tens of percent (see Layout), and the power pair's loop goes unstable near 8.5 GHz when it is under-neutralized and near 10.5 GHz when it is over-neutralized (sparam_margin bench on the third release's design, run in the fourth release, doc/notes/neutralization_margin.md). Both edges lie close to the carrier, so only a broadband loss holds them, and this one keeps the amplifier unconditionally stable with both pairs' Cn 10 % over or 15 % under its drawn value at every corner and at 1.32 V at the slow corners, for about 3 dB of S21 at ss_hot together with the re-centring below (16.73 dB in the CI run of 2bbae9d, 13.74 dB in the CI run of 4b9c32b; `sparam_margin` bench, doc/notes/neutralization_margin.md). The second release had 790 ohm there, which only covered the worst-case MIM at the slow corners at 1.32 V (doc/notes/interstage_gate_damping.md).
 
 The passives were re-centred on the extracted cores in the fourth release. transformer_inter's primary is 0.146 nH a half, which puts the S21 peak at 10.0 GHz at every corner (sparam bench, CI run of c5d30c5) and keeps the interstage above the power pair's small-signal gate capacitance, so its growth with drive does not pull the driver's load off the carrier (doc/notes/passive_centring.md, doc/notes/driver_compression.md). balun_in's secondary capacitor centres the input match at 10 GHz at tt. Each drain tap is a node of its own, reached from the supply bus through its feed line, with a damped cap_cmim trap that brings the winding's common-mode inductance to series resonance at 20 GHz. The drains' even harmonics then return to vss next to the pair instead of through the rail. That cut the 20 GHz ripple on vdd at OP1dB from 84 mV to 13.5 to 14.9 mV on the extracted cores (power bench, CI run of c5d30c5), took the common mode off the driver's drains (which had been the real cause of its compression) and lowered the power pair's peak drain-source voltage (doc/notes/drain_tap_trap.md, doc/notes/driver_compression.md).
 
@@ -120,7 +120,7 @@ Magic extracts every finger as a device of its own (w = 2u, ng = 1, pre_layout =
 
 ### Detector
 
-The detector samples rf_out through a capacitive tap of 45 fF in series (about 1:9), so its device stays in square law up to 14 dBm. A plain square law on a resistor would follow the kit's mobility and drift by about 1.9 dB from 27 to 85 C (DR5 in doc/design_review.rst), so the detector is a balancing loop instead. The tapped device and an identical replica drive a three-stage amplifier, whose output is fed back through a resistor divider into the detector's source until the two average currents are equal. The output then depends on the RF swing and the device's overdrive, and the overdrive is held nearly constant over temperature by a gate bias taken from a two-diode stack mixed with a flat reference. A beta-multiplier with a start-up circuit feeds both. The replica's source network sets a positive zero level of about 0.13 V, and det_trim moves the overdrive for the one-point trim. An RC filter removes the 10 and 20 GHz ripple, a 4:1 rppd divider feeds the comparator (det_half), and the test pin det_out hangs off the inner node through 100 kohm, so the tester's 20 pF never slows the node that the comparator reads. The 4:1 scale keeps the detector's ceiling (60 to 80 mV below vdd, detector bench on the schematic, doc/notes/detector_selftest_window.md and detector_output_scale.md) inside the comparator's 0.35 V range at 1.32 V. The detector draws about 0.45 mA at tt (schematic, doc/notes/detector_mismatch_clipping.md). The notes doc/notes/detector_*.md follow the failures met on the way.
+The detector samples rf_out through a capacitive tap of 45 fF in series (about 1:9), so its device stays in square law up to 14 dBm. A plain square law on a resistor would follow the kit's mobility and drift by about 1.9 dB from 27 to 85 C (a calculation from the kit's mobility exponent of -2.4, DR5 in doc/design_review.rst), so the detector is a balancing loop instead. The tapped device and an identical replica drive a three-stage amplifier, whose output is fed back through a resistor divider into the detector's source until the two average currents are equal. The output then depends on the RF swing and the device's overdrive, and the overdrive is held nearly constant over temperature by a gate bias taken from a two-diode stack mixed with a flat reference. A beta-multiplier with a start-up circuit feeds both. The replica's source network sets a positive zero level of about 0.13 V (0.120 to 0.144 V over the corners, top bench in the CI run of c5d30c5), and det_trim moves the overdrive for the one-point trim. An RC filter removes the 10 and 20 GHz ripple, a 4:1 rppd divider feeds the comparator (det_half), and the test pin det_out hangs off the inner node through 100 kohm, so the tester's 20 pF never slows the node that the comparator reads. The 4:1 scale keeps the detector's ceiling (64 to 74 mV below vdd, the model bench's railed run in the CI run of c5d30c5; doc/notes/detector_selftest_window.md and detector_output_scale.md) inside the comparator's 0.35 V range at 1.32 V. The detector draws 0.44 mA at tt (detector bench on the schematic, CI run of c5d30c5; doc/notes/detector_mismatch_clipping.md). The notes doc/notes/detector_*.md follow the failures met on the way.
 
 ### Self-test window
 
@@ -157,10 +157,10 @@ Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator i
 | rst_n | in | logic | asynchronous reset of the sequencer, low active |
 | start | in | logic | a rising edge, sampled on clk, starts a self-test in test mode |
 | det_trim | in | 0 to vdd | static detector gain trim |
-| det_out | out | about 0.13 to 1.1 V | detector DC output for the tester, through 100 kohm |
+| det_out | out | about 0.12 to 1.26 V | detector DC output for the tester, through 100 kohm (zero level to ceiling over the corners, top and model benches in the CI run of c5d30c5) |
 | vth_lo, vth_hi | in | 0.02 to 0.35 V | thresholds on the comparator's scale, a quarter of the detector's inner node |
 | clk | in | 500 MHz | comparator and sequencer clock |
-| cmp_out | out | logic | high when det_out / 4 is above the selected threshold, valid from 0.65 ns after a rising clk edge to the next (0.633 ns measured at ss_cold, 0.5 ns planned) |
+| cmp_out | out | logic | high when det_out / 4 is above the selected threshold, valid from 0.65 ns after a rising clk edge to the next (0.633 ns at ss_cold in the comparator_decision bench of the CI run of c5d30c5, 0.5 ns planned) |
 | pass, fail, done | out | logic | self-test result, held until the next start or reset |
 
 Inside the IP the sequencer drives the stage enables en_drv and en_pwr and the threshold select th_sel (low selects vth_lo), which are the analog top cell's own ports (design/hyaxbandpa.spice).
