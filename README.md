@@ -20,7 +20,7 @@ rf_in --> [1:2, Q 10] --> [class A pair, Cn] --> [2:2, Q 10] ------> [class AB p
 
 ## Results
 
-The figures of this section come from one `.ci/run` of commit c5d30c5 in a fresh clone with an empty HOME, run as a two-core machine runs it (`taskset -c 0,1 .ci/run`; signoff takes its workers from the processor affinity). It ended SIGNOFF OPEN with exit 0 in 2781 s on two cores, against the 4500 s that CI aims at there and the specification's aim of 1800 s: 2531 s for the rows, 210 s for the planted faults and the rest for the tests, DRC, LVS and extraction. driver_core and power_core each end SIGNOFF PASS on their own configurations (DRC, LVS, extraction and the isolation of the pair alone). 79 of 80 rows are met; only dr7_decision_time, which is pending, is not. The later commits change documents and doc/plots.py only.
+The figures of this section come from one `.ci/run` of commit c5d30c5 in a fresh clone with an empty HOME, run as a two-core machine runs it (`taskset -c 0,1 .ci/run`; signoff takes its workers from the processor affinity). It ended SIGNOFF OPEN with exit 0 in 2781 s on two cores, against the 4500 s that CI aims at there and the specification's aim of 1800 s: 2531 s for the rows, 210 s for the planted faults and the rest for the tests, DRC, LVS and extraction. driver_core and power_core each end SIGNOFF PASS on their own configurations (DRC, LVS, extraction and the isolation of the pair alone). 79 of 80 rows are met; only dr7_decision_time, which is pending, is not. The later commits change documents, doc/plots.py, the cm_stability post script's tests and how meas/power_post.py cuts its records. One more `taskset -c 0,1 .ci/run` of 312a5ce, in a fresh clone with an empty HOME and no ../shared beside it (so signoff's lock check was not applicable there), ended the same way, SIGNOFF OPEN with exit 0 and only dr7_decision_time pending, in 3024 s (2781 s for the rows, 207 s for the faults), and every figure that it printed equals that of the c5d30c5 run except the flow's own run time. The same commits on the same machine therefore took 2781 s and 3024 s, so a two-core time can vary by about a tenth from run to run.
 
 In that run both cores are simulated as Magic extracts them (capacitance only), the detector, threshold_select, comparator and the kit's standard cells as schematics, and the sequencer as RTL in Icarus. The sign-off table labels the top level's netlist "schematic", but its cells.spice carries both cores as extracted by Magic. doc/datasheet.md gives the main rows at every corner, and the run's build/signoff/hyaxbandpa/spec/table.md lists every row. The table below gives the worst corner of the main rows from the same run.
 
@@ -90,7 +90,7 @@ signoff/pending lists everything that is not met or not built, and CI prints it.
 - The comparator is specified at 2.5 mV of overdrive, and at 2.0 mV it made wrong decisions at several corners in the runs of doc/notes/comparator_wire_load.md, with the comparator of the third release. The headroom row for vth_hi covers it with 20 mV.
 - The detector device is 1 um long and is simulated with the quasi-static model. A scratch comparison with the non-quasi-static model, recorded in its note, showed 4 to 14 % more rectification, rising with temperature (doc/notes/detector_quasi_static_model.md).
 - The model holds the gain flat above its last table point (4.5 dBm in) and leaves out the bias settling after an enable (doc/notes/model.md, doc/notes/model_records.md).
-- CI on two cores took 2781 s (46 minutes) in the run named under Results, against 7632 s for commit 1930b93 measured the same way, and 3816 s for commit ac4a3ee, which had every deck of this release except the shorter cm_stability and model decks. It is within the 75 minutes that CI aims at on two cores, so that the 8 to 12 GHz band and the drawn self-test path still fit later, but over the specification's aim of 30 minutes by 16 minutes. The self-test decks (top, selftest_below, selftest_above: 38.9 of the 88 CPU-minutes) now set it; each simulates 77.5 ns of the whole circuit with the sequencer, which the self-test itself fixes. cm_stability's tone rows moved by more than a tenth of their margin with the shorter deck, because the old deck's figure was solver residue; the deck is kept on a comparison with a tighter fixed-step run, which doc/notes/solver_settings.md records beside the old figures.
+- CI on two cores took 2781 s (46 minutes) in the run named under Results, and 3024 s in the later run of 312a5ce, against 7632 s for commit 1930b93 measured the same way, and 3816 s for commit ac4a3ee, which had every deck of this release except the shorter cm_stability and model decks. It is within the 75 minutes that CI aims at on two cores, so that the 8 to 12 GHz band and the drawn self-test path still fit later, but over the specification's aim of 30 minutes by 16 minutes. The self-test decks (top, selftest_below, selftest_above: 38.9 of the 88 CPU-minutes) now set it; each simulates 77.5 ns of the whole circuit with the sequencer, which the self-test itself fixes. cm_stability's tone rows moved by more than a tenth of their margin with the shorter deck, because the old deck's figure was solver residue; the deck is kept on a comparison with a tighter fixed-step run, which doc/notes/solver_settings.md records beside the old figures.
 
 ## Design
 
