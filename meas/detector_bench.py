@@ -7,6 +7,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeas  # noqa: E402
 
@@ -215,19 +217,32 @@ class Simulator:
         return results
 
     def loop_gain(self, name, trim, points):
-        """points: (temp, vdd, offset). Returns (crossover Hz, phase margin deg) each."""
+        """points: (temp, vdd, offset). Returns (crossover Hz, phase margin deg) each.
+
+        Each point runs twice, once with the series voltage injection at the output stage's gate
+        and once with the shunt current injection there.
+        """
         body = patch_loop(open(self.netlist).read())
         path = os.path.join(self.folder, f"{name}_cells.spice")
         with open(path, "w") as handle:
             handle.write(body)
         control, files = [], []
         for k, (temp, vdd, offset) in enumerate(points):
-            out = f"{name}_{k}.txt"
-            files.append(os.path.join(self.folder, out))
-            control += [f"option temp={temp}", f"alter vsup dc {vdd}", f"alter v.xdet.voffset dc {offset}",
-                        "ac dec 40 1e5 1e10", f"wrdata {out} v(xdet.n3)"]
+            control += [f"option temp={temp}", f"alter vsup dc {vdd}", f"alter v.xdet.voffset dc {offset}"]
+            pair = []
+            for injection, (volts, amps) in (("v", (1, 0)), ("i", (0, 1))):
+                out = f"{name}_{k}_{injection}.txt"
+                pair.append(os.path.join(self.folder, out))
+                control += [f"alter @v.xdet.vinject[acmag] = {volts}", f"alter @i.xdet.iinject[acmag] = {amps}",
+                            "ac dec 40 1e5 1e10", f"wrdata {out} v(xdet.nbreak) v(xdet.n3) i(v.xdet.vinject)"]
+            files.append(pair)
         self._run(name, path, [f"alter vtrim dc {trim}", *control])
-        return [loop_margin(*rfmeas.read_wrdata(path, 3)) for path in files]
+        margins = []
+        for voltage_file, current_file in files:
+            frequency, v_load, v_driver, _ = injection_record(voltage_file)
+            _, _, _, i_driver = injection_record(current_file)
+            margins.append(loop_margin(frequency, middlebrook(v_load, v_driver, i_driver)))
+        return margins
 
     def startup(self, name, points):
         """points: (temp, vdd, trim). Returns the inner node's mean at the end of a supply ramp."""
@@ -243,11 +258,11 @@ class Simulator:
 
 
 def patch_loop(netlist):
-    """Open the loop at the output stage's gate and add a DC offset on the replica's gate.
+    """Add the loop-gain injections at the output stage's gate and a DC offset on the replica's gate.
 
-    The detector's output device takes its gate through a 1 kH choke from n3 and its AC drive
-    through a 1 F capacitor, so the operating point is the closed loop's. The replica's gate
-    offset stands in for a rectified RF level.
+    A series voltage source (vinject, from n3 to nbreak) and a shunt current source into nbreak
+    carry no DC, so the operating point is the closed loop's, and the gate keeps its load on n3.
+    The replica's gate offset stands in for a rectified RF level.
     """
     lines, gate = [], 0
     inside = False
@@ -259,7 +274,7 @@ def patch_loop(netlist):
             inside = False
         if inside and re.match(r"(?i)^x\S+ inner n3 \S+ vdd sg13_lv_pmos", line):
             line = re.sub(r"(?i) inner n3 ", " inner nbreak ", line, count=1)
-            lines += ["lbreak n3 nbreak 1e3", "cbreak nbreak ninject 1", "vinject ninject 0 dc 0 ac 1"]
+            lines += ["vinject nbreak n3 dc 0 ac 0", "iinject 0 nbreak dc 0 ac 0"]
             gate += 1
         lines.append(line)
     if gate != 1:
@@ -291,10 +306,36 @@ def offset_replica(netlist, volts):
     return "\n".join(lines) + "\n"
 
 
-def loop_margin(frequency, real, imag):
-    """Crossover and phase margin of the loop gain -v(n3) for a unit drive at the broken gate."""
-    loop = -(real + 1j * imag)
-    magnitude = abs(loop)
+def injection_record(path):
+    """Frequency, v(nbreak), v(n3) and the current through vinject, complex, from one AC wrdata file."""
+    columns = rfmeas.read_wrdata(path, 9)
+    frequency = columns[0]
+    if not all(np.array_equal(frequency, columns[k]) for k in (3, 6)):
+        raise BenchError(f"{path}: the three records disagree in frequency")
+    v_load, v_driver, i_driver = (columns[k + 1] + 1j * columns[k + 2] for k in (0, 3, 6))
+    return frequency, v_load, v_driver, i_driver
+
+
+def middlebrook(v_load, v_driver, i_driver):
+    """Loop gain from a series voltage injection (v_load on the gate side, v_driver on n3) and a unit
+    shunt current injection (i_driver, the part that flows into n3): T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    v_load, v_driver, i_driver = (np.asarray(x, dtype=complex) for x in (v_load, v_driver, i_driver))
+    if not (v_load.shape == v_driver.shape == i_driver.shape and v_load.size):
+        raise BenchError("injection records must be non-empty and of one length")
+    if not all(np.all(np.isfinite(x)) for x in (v_load, v_driver, i_driver)):
+        raise BenchError("non-finite injection record")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        voltage_gain = -v_driver / v_load
+        current_gain = i_driver / (1 - i_driver)
+        loop = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+    if not np.all(np.isfinite(loop)):
+        raise BenchError("the injections give no finite loop gain")
+    return loop
+
+
+def loop_margin(frequency, loop):
+    """Crossover and phase margin of a complex loop gain T (negative feedback: T > 0 at low frequency)."""
+    magnitude = np.abs(loop)
     if magnitude[0] <= 1:
         raise BenchError("loop gain below one at the lowest frequency")
     below = [k for k, m in enumerate(magnitude) if m < 1]

@@ -157,14 +157,16 @@ def test_top_half_and_monotonic_rejects_short_empty_and_bad_sweeps():
 
 # loop gain
 
+def two_pole(f):
+    return 100.0 / ((1 + 1j * f / 1e6) * (1 + 1j * f / 200e6))
+
+
 def test_loop_margin_of_a_two_pole_loop():
     f = np.logspace(5, 10, 801)
-    loop = 100.0 / ((1 + 1j * f / 1e6) * (1 + 1j * f / 200e6))
-    drive = -loop
-    crossing, margin = bench.loop_margin(f, drive.real, drive.imag)
+    crossing, margin = bench.loop_margin(f, two_pole(f))
     # analytic: |T| = 1 near 94 MHz, phase -89.4 - 25.2 degrees
     w = np.linspace(50e6, 150e6, 100001)
-    magnitude = 100.0 / np.abs((1 + 1j * w / 1e6) * (1 + 1j * w / 200e6))
+    magnitude = np.abs(two_pole(w))
     f_c = w[np.argmin(abs(magnitude - 1))]
     pm = 180 - math.degrees(math.atan(f_c / 1e6) + math.atan(f_c / 200e6))
     assert crossing == pytest.approx(f_c, rel=0.01)
@@ -173,12 +175,81 @@ def test_loop_margin_of_a_two_pole_loop():
 
 def test_loop_margin_needs_gain_above_one():
     f = np.logspace(5, 10, 101)
-    loop = 0.5 / (1 + 1j * f / 1e6)
     with pytest.raises(BenchError):
-        bench.loop_margin(f, -loop.real, -loop.imag)
+        bench.loop_margin(f, 0.5 / (1 + 1j * f / 1e6))
 
 
-def test_patch_loop_opens_the_output_stage_and_adds_the_offset():
+def injections(gain, ratio):
+    """Both injections around a driver of open-circuit gain -gain and a source-to-load impedance
+    ratio: the true loop gain is gain / (1 + ratio)."""
+    v_load = 1 / (1 + gain + ratio)
+    v_driver = -(gain + ratio) * v_load
+    i_driver = (1 + gain) / (1 + gain + ratio)
+    return v_load, v_driver, i_driver
+
+
+def test_middlebrook_recovers_a_loaded_loop():
+    f = np.logspace(5, 10, 801)
+    # n3's source impedance against a gate that loads it more at high frequency
+    ratio = 0.3 + 1j * f / 150e6
+    loop = bench.middlebrook(*injections(two_pole(f), ratio))
+    assert np.allclose(loop, two_pole(f) / (1 + ratio), rtol=1e-9)
+    # the voltage injection alone reads high where the load takes over
+    v_load, v_driver, _ = injections(two_pole(f), ratio)
+    crossing, margin = bench.loop_margin(f, loop)
+    _, margin_voltage = bench.loop_margin(f, -v_driver / v_load)
+    assert margin < margin_voltage - 10
+
+
+def test_middlebrook_of_a_stiff_driver_is_the_voltage_ratio():
+    f = np.logspace(5, 10, 11)
+    v_load, v_driver, i_driver = injections(two_pole(f), 1e-9 + 0.0 * f)
+    assert np.allclose(bench.middlebrook(v_load, v_driver, i_driver), -v_driver / v_load, rtol=1e-6)
+    # with every injected amp flowing into n3 the current ratio is infinite, which is no reading
+    with pytest.raises(BenchError):
+        bench.middlebrook(v_load, v_driver, 1.0 + 0.0 * f)
+
+
+def test_middlebrook_sign_follows_the_current_direction():
+    # the current that flows into n3 rather than out of it turns a loop gain of 100 into about -1
+    v_load, v_driver, i_driver = injections(np.array([100.0]), np.array([0.5]))
+    assert bench.middlebrook(v_load, v_driver, i_driver)[0] == pytest.approx(100 / 1.5)
+    assert abs(bench.middlebrook(v_load, v_driver, -i_driver)[0]) < 2
+
+
+def test_middlebrook_rejects_bad_records():
+    with pytest.raises(BenchError):
+        bench.middlebrook([], [], [])
+    with pytest.raises(BenchError):
+        bench.middlebrook([1.0, 1.0], [0.5], [0.5, 0.5])
+    with pytest.raises(BenchError):
+        bench.middlebrook([1.0], [float("nan")], [0.5])
+
+
+def test_injection_record_reads_three_complex_vectors(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("1e6 1 2 1e6 3 4 1e6 5 6\n2e6 7 8 2e6 9 10 2e6 11 12\n")
+    frequency, v_load, v_driver, i_driver = bench.injection_record(str(path))
+    assert list(frequency) == [1e6, 2e6]
+    assert list(v_load) == [1 + 2j, 7 + 8j]
+    assert list(v_driver) == [3 + 4j, 9 + 10j]
+    assert list(i_driver) == [5 + 6j, 11 + 12j]
+
+
+def test_injection_record_fails_on_missing_garbled_and_misaligned_files(tmp_path):
+    with pytest.raises(rfmeas.MeasurementError):
+        bench.injection_record(str(tmp_path / "none.txt"))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1e6 1 2 1e6 3 4\n2e6 7 8 2e6 9 10\n")
+    with pytest.raises(rfmeas.MeasurementError):
+        bench.injection_record(str(garbled))
+    misaligned = tmp_path / "misaligned.txt"
+    misaligned.write_text("1e6 1 2 1e6 3 4 1e6 5 6\n2e6 7 8 3e6 9 10 2e6 11 12\n")
+    with pytest.raises(BenchError):
+        bench.injection_record(str(misaligned))
+
+
+def test_patch_loop_injects_at_the_output_stage_and_adds_the_offset():
     netlist = "\n".join([
         ".subckt detector rf trim out half vdd vss",
         "XM18 inner n3 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 m=1",
@@ -187,6 +258,8 @@ def test_patch_loop_opens_the_output_stage_and_adds_the_offset():
     ])
     patched = bench.patch_loop(netlist)
     assert "XM18 inner nbreak vdd vdd" in patched
+    assert "vinject nbreak n3 dc 0 ac 0" in patched
+    assert "iinject 0 nbreak dc 0 ac 0" in patched
     assert "XR9 voff g2 vss" in patched
     assert "voffset voff vg dc 0" in patched
     with pytest.raises(BenchError):
