@@ -216,14 +216,14 @@ N 1740 310 1740 460 {lab=}
 N 1740 170 1870 170 {lab=}
 N 1930 170 2140 170 {lab=}
 T {Second stage, output stage and the 4:1 divider to the comparator} 3080 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -440 0 0 {name=M17 l=0.3u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -440 0 0 {name=M17 l=0.3u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 -440 0 1 {name=l37 lab=vdd}
 T {second stage, matches mirror density} 3550 -426 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 80 0 0 {name=M18 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 80 0 0 {name=M18 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 80 0 1 {name=l38 lab=vss}
-T {second stage load, half a detector} 3550 94 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3520 240 0 0 {name=R16 w=2e-6 l=3.424e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {source drop of the detector} 3560 242 0 0 0.2 0.2 {}
+T {second stage load, a detector copy} 3550 94 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3520 240 0 0 {name=R16 w=2e-6 l=1.500e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {n1 against n2, flattest zero} 3560 242 0 0 0.2 0.2 {}
 N 3520 -470 3520 -600 {lab=}
 N 3520 -410 3520 50 {lab=}
 N 3520 110 3520 210 {lab=}
@@ -233,16 +233,16 @@ C {lab_pin.sym} 3440 80 0 0 {name=l39 lab=vg}
 N 2620 -380 3140 -380 {lab=}
 N 3140 -440 3480 -440 {lab=}
 N 3140 -440 3140 -220 {lab=}
-C {sg13g2_pr/rppd.sym} 3220 -220 1 0 {name=R17 w=1e-6 l=28.000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {7.3 kohm zero nulling} 3142 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3400 -220 1 0 {name=C10 model=cap_cmim w=9.000e-6 l=9.000e-6 m=1 spiceprefix=X}
-T {123 fF Miller compensation} 3347 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3220 -220 1 0 {name=R17 w=1e-6 l=36.000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {9.4 kohm zero nulling} 3142 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3400 -220 1 0 {name=C10 model=cap_cmim w=7.000e-6 l=7.000e-6 m=1 spiceprefix=X}
+T {75 fF Miller compensation} 3347 -190 0 0 0.2 0.2 {}
 N 3140 -220 3190 -220 {lab=}
 N 3250 -220 3370 -220 {lab=}
 N 3430 -220 3520 -220 {lab=}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -440 0 0 {name=M19 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -440 0 0 {name=M19 l=0.15u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -440 0 1 {name=l40 lab=vdd}
-T {output stage, 200 uA at full scale} 4050 -426 0 0 0.2 0.2 {}
+T {output stage, small gate on n3} 4050 -426 0 0 0.2 0.2 {}
 N 4020 -470 4020 -600 {lab=}
 N 3520 -320 3900 -320 {lab=}
 N 3900 -320 3900 -440 {lab=}
