@@ -355,11 +355,11 @@ comes from the ``.ci/run`` of commit 2bbae9d for DR1 to R12 and of commit
        ff trim, ff process, 85 C and 1.08 V the half node settles in
        10.76 ns.
      - major
-     - Open, for the sixth release: the step bench takes each process's own
-       trim, and the detector is mended until it settles within 10 ns
-       there.
-     - detector_settle and crossing_detector_settle_hot at the own trim
-       (planned).
+     - Closed: ``detector_step`` trims each process as the tester does before
+       it steps, and the detector's loop was changed for R32. ff_hot_low
+       now settles in 5.66 ns (doc/notes/detector_settling_top.md).
+     - ``detector_settle`` and ``crossing_detector_settle_hot`` at the own
+       trim.
    * - R22
      - passive_centring.md gave S21 figures of the 306 ohm run for the landed
        design.
@@ -435,3 +435,16 @@ comes from the ``.ci/run`` of commit 2bbae9d for DR1 to R12 and of commit
      - minor
      - Open, for the sixth release.
      - the detector's sweep to 15 dBm and a high-supply row (planned).
+   * - R32
+     - A step to 14 dBm at ff_cold rang by 30 % and settled in 11.1 ns. The
+       loop-gain bench left n3 unloaded and read 59 degrees for 36.
+     - major
+     - Smaller output device, faster second stage, double injection.
+     - ``detector_settle_top``, ``crossing_detector_settle_top_hot``,
+       ``dr5_loop_phase_margin``.
+   * - R33
+     - The datasheet's trim did not say where the 0 dBm is made, its 2 dB
+       did not say nominal devices, and its settling row named no band.
+     - minor
+     - The datasheet says each.
+     - none beyond the datasheet.

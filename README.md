@@ -2,7 +2,7 @@
 
 hyaxbandpa is the 10 GHz transmit power amplifier of a wearable Doppler radar, designed at transistor level on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rppd) and run from a single 1.2 V rail (1.08 to 1.32 V, -20 to 85 C). A single-ended 50 ohm input is split by an input balun, amplified by two capacitively neutralized differential common-source stages, and recombined by an output balun into a 50 ohm load. A square-law detector on the output gives the production tester a DC level, and a clocked comparator checks that level against one of two tester thresholds, so that output power can be screened without an RF probe.
 
-This is the fifth release. The specification was completed in the third, and every binding row is simulated with both neutralized cores drawn in KLayout and extracted, at the typical, slow and fast corners. The fourth release gave the amplifier margin against its neutralization being wrong (Cn 10 % over or 15 % under), settled which device description the design is judged on, re-centred the lumped passives on the extracted cores and timed the comparator from its clk pin. This release cuts the simulation time of CI, which a two-core machine must fit into its two-hour limit: the power bench runs its sweep as one stepped transient, the model bench steps its levels the same way, cm_stability kicks each pair in a short run of its own and runs its tone runs on a fixed step, the self-test decks integrate with the trapezoidal rule, the bias step deck takes longer steps, and both cores draw their bias mirrors in wide fingers, so that every whole-circuit run evaluates 64 fewer transistors (doc/notes/solver_settings.md, doc/notes/mirror_fingers.md). The detector, the threshold selector and the comparator stay schematics with estimated wire loads. A self-test sequencer in SystemVerilog runs the tester's window check. It has its own self-checking testbench and reset test in Icarus, goes through the kit's stock OpenROAD flow, and runs inside the whole-circuit ngspice run at every corner through d_cosim. A real-number SystemVerilog model of the amplifier and its detector, with tables made at each corner from transistor runs, serves chip-level simulation. doc/datasheet.md is the datasheet.
+This is the fifth release. The specification was completed in the third, and every binding row is simulated with both neutralized cores drawn in KLayout and extracted, at the typical, slow and fast corners. The fourth release gave the amplifier margin against its neutralization being wrong (Cn 10 % over or 15 % under), settled which device description the design is judged on, re-centred the lumped passives on the extracted cores and timed the comparator from its clk pin. This release cuts the simulation time of CI, which a two-core machine must fit into its two-hour limit: the power bench runs its sweep as one stepped transient, the model bench steps its levels the same way, cm_stability kicks each pair in a short run of its own and runs its tone runs on a fixed step, the self-test decks integrate with the trapezoidal rule, the bias step deck takes longer steps, and both cores draw their bias mirrors in wide fingers, so that every whole-circuit run evaluates 64 fewer transistors (doc/notes/solver_settings.md, doc/notes/mirror_fingers.md). After that release the detector's step bench came to trim each process as the tester does and to step to the top of the range over which the reading is judged, and the detector's loop was changed so that it settles there (doc/notes/detector_settling_top.md). The detector, the threshold selector and the comparator stay schematics with estimated wire loads. A self-test sequencer in SystemVerilog runs the tester's window check. It has its own self-checking testbench and reset test in Icarus, goes through the kit's stock OpenROAD flow, and runs inside the whole-circuit ngspice run at every corner through d_cosim. A real-number SystemVerilog model of the amplifier and its detector, with tables made at each corner from transistor runs, serves chip-level simulation. doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -34,7 +34,7 @@ In that run both cores are simulated as Magic extracts them (capacitance only), 
 | OP1dB (dBm) | at least 8 | 11.99 | ss_hot |
 | PAE at OP1dB (%) | at least 10 | 28.2 | ss_hot |
 | Quiescent supply power (mW) | at most 25 | 22.1 | tt |
-| Detector reading error after the trim (dB) | at most 2 | 1.23 | ff_cold |
+| Detector reading error after the trim, nominal devices (dB) | at most 2 | 1.23 | ff_cold |
 | Whole circuit, 0 dBm tone, output power (dBm) | at least 8 | 12.11 | ss_hot |
 | Self-test pass, fail, done: tester's window / window wholly above the output / wholly below it | 1, 0, 1 / 0, 1, 1 / 0, 1, 1 | as the limit | all four |
 | Model gain against transistors (dB) | at most 0.5 | 0.146 | ss_hot |
@@ -86,7 +86,7 @@ signoff/pending lists everything that is not met or not built, and CI prints it.
 - The input match meets the S11 stretch row at tt only (-10.54 dB, sparam bench in the CI run of c5d30c5). The MIM spread moves its centre by about 3 %, so the other corners reach -7.2 to -8.1 dB in the same run. Three attempts are recorded in doc/notes/passive_centring.md.
 - We judge the design on Magic's extraction, whose per-finger devices follow PSP's own scaling (doc/notes/device_description.md). Whether silicon does is not settled. On the kit's multi-finger card the pairs would be about 30 % over-neutralized (neutralization bench, CI run of c5d30c5), which is beyond the 10 % that the margin rows cover, and if the kit's pre_layout = 1 allowance holds beyond Magic's wiring they would be up to about 19 % under-neutralized (`make device-cgd` on commit 686ada2), a little beyond the 15 % covered. A test structure with both pairs' fingers should settle it before tape-out. The schematic view, which has no wiring, is stable at every corner and at 1.32 V in the same schematic run, but its S21 at ss_hot is 10.6 dB (`signoff sim ... sparam --schematic` on the design of commit 45a5292), because the passives are centred on the extraction.
 - OP1dB at ff_cold is 13.90 dBm (power bench, CI run of c5d30c5), close to the 14 dBm up to which the detector is judged (row r3_op1db_in_detector_range).
-- Every block's shortest testbench holds its rows at the crossings of `make crossings` (doc/notes/crossings.md), except dr7_decision_time, which is open at ss_cold already and reads up to 0.593 ns at the crossings (scratch configuration on commit 826c4af). In the fourth release sparam and sparam_margin ran again at the four crossings on 4b9c32b, and comparator_decision at all twelve in a scratch configuration. In this release cm_stability, with its new deck, ran at the four crossings and at 1.32 V at each on c5d30c5, and met its rows everywhere. bias_step, detector_step and threshold_settle were last run at the crossings on earlier commits. The closest row is S21 at ss_bcs_hot_low (12.42 dB, sparam crossing run on 4b9c32b).
+- Every block's shortest testbench holds its rows at the crossings of `make crossings` (doc/notes/crossings.md), except dr7_decision_time, which is open at ss_cold already and reads up to 0.593 ns at the crossings (scratch configuration on commit 826c4af). In the fourth release sparam and sparam_margin ran again at the four crossings on 4b9c32b, and comparator_decision at all twelve in a scratch configuration. In this release cm_stability, with its new deck, ran at the four crossings and at 1.32 V at each on c5d30c5, and met its rows everywhere. detector_step, with each process's own trim and the step to 14 dBm, ran at all twelve crossings on b63204d (schematic) and met its rows there. bias_step and threshold_settle were last run at the crossings on earlier commits. The closest row is S21 at ss_bcs_hot_low (12.42 dB, sparam crossing run on 4b9c32b).
 - The comparator is specified at 2.5 mV of overdrive, and at 2.0 mV it made wrong decisions at several corners in the runs of doc/notes/comparator_wire_load.md, with the comparator of the third release. The headroom row for vth_hi covers it with 20 mV.
 - The detector device is 1 um long and is simulated with the quasi-static model. A scratch comparison with the non-quasi-static model, recorded in its note, showed 4 to 14 % more rectification, rising with temperature (doc/notes/detector_quasi_static_model.md).
 - The model holds the gain flat above its last table point (4.5 dBm in) and leaves out the bias settling after an enable (doc/notes/model.md, doc/notes/model_records.md).
@@ -120,7 +120,7 @@ Magic extracts every finger as a device of its own (w = 2u, ng = 1, pre_layout =
 
 ### Detector
 
-The detector samples rf_out through a capacitive tap of 45 fF in series (about 1:9), so its device stays in square law up to 14 dBm. A plain square law on a resistor would follow the kit's mobility and drift by about 1.9 dB from 27 to 85 C (a calculation from the kit's mobility exponent of -2.4, DR5 in doc/design_review.rst), so the detector is a balancing loop instead. The tapped device and an identical replica drive a three-stage amplifier, whose output is fed back through a resistor divider into the detector's source until the two average currents are equal. The output then depends on the RF swing and the device's overdrive, and the overdrive is held nearly constant over temperature by a gate bias taken from a two-diode stack mixed with a flat reference. A beta-multiplier with a start-up circuit feeds both. The replica's source network sets a positive zero level of about 0.13 V (0.120 to 0.144 V over the corners, top bench in the CI run of c5d30c5), and det_trim moves the overdrive for the one-point trim. An RC filter removes the 10 and 20 GHz ripple, a 4:1 rppd divider feeds the comparator (det_half), and the test pin det_out hangs off the inner node through 100 kohm, so the tester's 20 pF never slows the node that the comparator reads. The 4:1 scale keeps the detector's ceiling (64 to 74 mV below vdd, the model bench's railed run in the CI run of c5d30c5; doc/notes/detector_selftest_window.md and detector_output_scale.md) inside the comparator's 0.35 V range at 1.32 V. The detector draws 0.44 mA at tt (detector bench on the schematic, CI run of c5d30c5; doc/notes/detector_mismatch_clipping.md). The notes doc/notes/detector_*.md follow the failures met on the way.
+The detector samples rf_out through a capacitive tap of 45 fF in series (about 1:9), so its device stays in square law up to 14 dBm. A plain square law on a resistor would follow the kit's mobility and drift by about 1.9 dB from 27 to 85 C (a calculation from the kit's mobility exponent of -2.4, DR5 in doc/design_review.rst), so the detector is a balancing loop instead. The tapped device and an identical replica drive a three-stage amplifier, whose output is fed back through a resistor divider into the detector's source until the two average currents are equal. A Miller capacitor with a nulling resistor around the second stage compensates the loop. The output device is short and narrow, so that its gate loads the second stage little and the loop keeps its phase margin while the output current rises tenfold toward full scale (doc/notes/detector_settling_top.md). The output then depends on the RF swing and the device's overdrive, and the overdrive is held nearly constant over temperature by a gate bias taken from a two-diode stack mixed with a flat reference. A beta-multiplier with a start-up circuit feeds both. The replica's source network sets a positive zero level of about 0.13 V (0.120 to 0.144 V over the corners, top bench in the CI run of c5d30c5), and det_trim moves the overdrive for the one-point trim. An RC filter removes the 10 and 20 GHz ripple, a 4:1 rppd divider feeds the comparator (det_half), and the test pin det_out hangs off the inner node through 100 kohm, so the tester's 20 pF never slows the node that the comparator reads. The 4:1 scale keeps the detector's ceiling (64 to 74 mV below vdd, the model bench's railed run in the CI run of c5d30c5; doc/notes/detector_selftest_window.md and detector_output_scale.md) inside the comparator's 0.35 V range at 1.32 V. The detector draws 0.44 mA at tt (detector bench on the schematic, CI run of c5d30c5; doc/notes/detector_mismatch_clipping.md). The reading error rows hold for nominal devices, and the datasheet's Self-test section says what device mismatch does to a part's zero after the trim. The notes doc/notes/detector_*.md follow the failures met on the way.
 
 ### Self-test window
 

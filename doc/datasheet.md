@@ -79,7 +79,7 @@ Every figure below comes from one `.ci/run` of commit c5d30c5 in a fresh clone w
 | Driver's own compression at OP1dB (dB) | at most 0.5 | 0.06 | 0.42 | 0.17 | -0.21 | extracted cores |
 | Quiescent supply power (mW) | at most 25 | 22.1 | | | | extracted cores |
 | Bias settling after en_drv, en_pwr (ns) | at most 16 | 9.96, 10.28 | 12.27, 12.55 | 12.21, 12.65 | 8.19, 8.53 | extracted cores |
-| Detector reading error from -5 dBm to OP1dB, after the trim (dB) | at most 2 | 0.65 | 0.79 | | 1.23 | schematic |
+| Detector reading error from -5 dBm to OP1dB, after the trim, nominal devices (dB) | at most 2 | 0.65 | 0.79 | | 1.23 | schematic |
 | Detector settling to 1 % (ns) | at most 10 | 4.62 | 7.93 | 5.59 | 3.95 | schematic |
 | Comparator decision from the clk pin at 2.5 mV overdrive (ns) | at most 0.5 | | | 0.633 | | schematic, missed |
 | Whole circuit, 0 dBm tone, output power (dBm) | at least 8 | 13.67 | 12.11 | 12.96 | 14.57 | extracted cores |
@@ -111,8 +111,8 @@ Each whole-circuit self-test deck simulates 77.5 ns with the trapezoidal rule at
 
 A tester screens the saturated output power with the part in its socket and no RF probe. For each part it does the following.
 
-1. Trim. At 27 C and 1.2 V it sets det_trim so that a 0 dBm tone at rf_out steps det_out by V0 = 23.2 mV above its zero level (P0 = 0 dBm). Our benches apply that tone to the detector alone, from a 50 ohm source into a 50 ohm load.
-2. Zero. It reads det_out with both stages disabled (tx_on low, test_mode low). That is det_zero, and it is held for every later supply and temperature.
+1. Trim. At 27 C and 1.2 V it sets det_trim so that 0 dBm at rf_out steps det_out by V0 = 23.2 mV above its zero level (P0 = 0 dBm). The 0 dBm is the power that the amplifier itself delivers into the 50 ohm load at rf_out, with both stages on and the tone at rf_in set to give it. A tone injected into rf_out with the stages disabled gives a wrong trim, because rf_out is then far from 50 ohm and the detector's tap sees another level. Our benches apply the same 0 dBm to the detector alone, from a 50 ohm source into a 50 ohm load, which puts the same voltage on rf_out.
+2. Zero. It reads det_out with both stages disabled (tx_on low, test_mode low). That is det_zero, and it is held for every later supply and temperature. The reading error of 2 dB at most holds for nominal devices. With device mismatch each part's zero level drifts away from the det_zero held from the trim as supply and temperature move, and near -5 dBm, where the step is only 7.3 mV, that drift makes some parts read more than 2 dB off away from 27 C and 1.2 V. The detector_mismatch bench samples mismatch at 27 C and 1.2 V only.
 3. Thresholds. A reading is P0 + 10 log10((det_out - det_zero) / V0), so the level for a power P is det_zero + V0 10^((P - P0)/10). vth_lo is a quarter of the level for 8 dBm. vth_hi is a quarter of the level for 15.3 dBm + 20 log10(vdd / 1.2 V), which lies above the saturated output at that supply and below the detector's ceiling, so that a part whose detector has railed fails.
 4. Sequence. With rst_n high and test_mode high, it applies the 0 dBm tone and the 500 MHz clock and raises start. The sequencer runs the 38 cycles below and sets done, with pass when the output lies inside the window and fail otherwise. Both enables stay on after done, so the tester can read det_out at leisure, until it lowers test_mode, resets or starts again.
 

@@ -189,3 +189,24 @@ The power gate damping, the re-centred passives and the comparator's clock drive
 Every row of the two testbenches is met at the crossings, including their runs at 1.32 V, except the stretch row s11_band. ss_bcs_hot_low is the closest to the S21 row. With 306 ohm of damping it read 11.94 dB there, which set the damping at 350 ohm (neutralization_margin.md).
 
 The comparator_decision testbench, timed from the clk pin with the new clock driver, ran at all twelve crossings in a scratch configuration with the same netlist: no wrong decision, and 0.593 ns at ss_bcs_hot_low as the slowest (comparator_clock_pin.md). Timed from the pin, the decision therefore misses 0.5 ns at some crossings as it does at ss_cold, where dr7_decision_time stays open. bias_step, cm_stability, detector_step and threshold_settle were not run again at the crossings in this release.
+
+## detector_step at each process's own trim
+
+detector_step now trims the detector as the tester does and steps from off to 8 dBm and to 14 dBm at that trim (doc/notes/detector_settling_top.md). `signoff sim crossings/hyaxbandpa.toml detector_step --corner ... --samples 0` on commit b63204d (schematic) gave:
+
+| Crossing | trim_v (V) | settle_ns, 8 dBm | settle_top_ns, 14 dBm |
+|---|---|---|---|
+| ss_cold_high | 0.543 | 3.86 | 4.43 |
+| ff_hot_low | 0.364 | 5.66 | 6.49 |
+| ff_wcs_cold_high | 0.896 | 4.25 | 4.55 |
+| ss_bcs_hot_low | 0.230 | 5.25 | 4.02 |
+| sf_cold_low | 0.398 | 3.76 | 3.66 |
+| sf_hot_low | 0.398 | 5.94 | 4.29 |
+| sf_cold_high | 0.398 | 3.65 | 4.62 |
+| sf_hot_high | 0.398 | 5.60 | 3.10 |
+| fs_cold_low | 0.543 | 3.86 | 3.58 |
+| fs_hot_low | 0.543 | 6.36 | 4.48 |
+| fs_cold_high | 0.543 | 3.75 | 4.53 |
+| fs_hot_high | 0.543 | 5.99 | 3.28 |
+
+detector_settle and detector_settle_top (at most 10 ns) are met at all twelve. The rows that CI holds at 85 C and 1.08 V made signoff run each crossing's process and passives there too, and the slowest of those runs was ff with worst-case passives, 7.30 ns for the 8 dBm step.

@@ -73,3 +73,5 @@ In the same run, the crossing row's 85 C and 1.08 V gave 8.44 ns at ff_wcs_cold_
 The 30-sample detector_mismatch run at tt (`signoff sim signoff/hyaxbandpa.toml detector_mismatch --corner tt`) keeps every sample within 0.038 dB at -5 dBm, with a zero sigma of 49 mV and a lowest zero of 61 mV. The whole circuit at tt (`signoff sim signoff/hyaxbandpa.toml top --corner tt --schematic`) gives 13.72 dBm, cmp_out right with both thresholds and with the railed detector, the trim in range and 49.2 mV of vth_hi headroom.
 
 The row crossing_detector_settle_hot keeps the ff_hot_low case in CI. It runs detector_step at ff_cold with 85 C and 1.08 V, which is ff_hot_low because ff_cold carries the best-case passives.
+
+A step to 14 dBm at each process's own trim later rang at ff_cold, and the loop was changed again (detector_settling_top.md). The sizes and figures above are those of this fix, not of the design today.
