@@ -382,7 +382,8 @@ comes from the ``.ci/run`` of commit 2bbae9d for DR1 to R12 and of commit
        row, corner and fault of 1930b93 is still run with its limit.
      - ``taskset -c 0,1 .ci/run`` of c5d30c5 in a fresh clone with an empty
        HOME: 2781 s on two cores against 4500 s (the specification's
-       1800 s is not met), and 3024 s for 312a5ce the same way;
+       1800 s is not met), 3024 s for 312a5ce the same way, and 5104 s
+       for 566aaa6 on a slower machine;
        ``.ci/run`` prints its wall time and core count every run.
    * - R24
      - The power pair's peak drain-source voltage reaches 2.72 V over the sweep

@@ -20,7 +20,7 @@ rf_in --> [1:2, Q 10] --> [class A pair, Cn] --> [2:2, Q 10] ------> [class AB p
 
 ## Results
 
-The figures of this section come from one `.ci/run` of commit c5d30c5 in a fresh clone with an empty HOME, run as a two-core machine runs it (`taskset -c 0,1 .ci/run`; signoff takes its workers from the processor affinity). It ended SIGNOFF OPEN with exit 0 in 2781 s on two cores, against the 4500 s that CI aims at there and the specification's aim of 1800 s: 2531 s for the rows, 210 s for the planted faults and the rest for the tests, DRC, LVS and extraction. driver_core and power_core each end SIGNOFF PASS on their own configurations (DRC, LVS, extraction and the isolation of the pair alone). 79 of 80 rows are met; only dr7_decision_time, which is pending, is not. The later commits change documents, doc/plots.py, the cm_stability post script's tests and how meas/power_post.py cuts its records. One more `taskset -c 0,1 .ci/run` of 312a5ce, in a fresh clone with an empty HOME and no ../shared beside it (so signoff's lock check was not applicable there), ended the same way, SIGNOFF OPEN with exit 0 and only dr7_decision_time pending, in 3024 s (2781 s for the rows, 207 s for the faults), and every figure that it printed equals that of the c5d30c5 run except the flow's own run time. The same commits on the same machine therefore took 2781 s and 3024 s, so a two-core time can vary by about a tenth from run to run.
+The figures of this section come from one `.ci/run` of commit 566aaa6 in a fresh clone with an empty HOME and ../shared beside it, run as a two-core machine runs it (`taskset -c 0,1 .ci/run`; signoff takes its workers from the processor affinity). It ended SIGNOFF OPEN with exit 0 in 5104 s on two cores, over the 4500 s that CI aims at there and the specification's aim of 1800 s: 4700 s for the rows, 331 s for the planted faults and the rest for the tests, DRC, LVS and extraction. driver_core and power_core each end SIGNOFF PASS on their own configurations (DRC, LVS, extraction and the isolation of the pair alone). 81 of 82 rows are met; only dr7_decision_time, which is pending, is not. The amplifier's, the comparator's and the sequencer's figures equal those of the earlier two-core run of c5d30c5, and the detector's figures and the supply powers moved with the detector's new loop. The last item under Open items says why this run took longer.
 
 In that run both cores are simulated as Magic extracts them (capacitance only), the detector, threshold_select, comparator and the kit's standard cells as schematics, and the sequencer as RTL in Icarus. The sign-off table labels the top level's netlist "schematic", but its cells.spice carries both cores as extracted by Magic. doc/datasheet.md gives the main rows at every corner, and the run's build/signoff/hyaxbandpa/spec/table.md lists every row. The table below gives the worst corner of the main rows from the same run.
 
@@ -33,8 +33,9 @@ In that run both cores are simulated as Magic extracts them (capacitance only), 
 | K and mu with Cn 15 % under | above 1 | 3.61 and 1.0126 | ff_cold, ss_hot |
 | OP1dB (dBm) | at least 8 | 11.99 | ss_hot |
 | PAE at OP1dB (%) | at least 10 | 28.2 | ss_hot |
-| Quiescent supply power (mW) | at most 25 | 22.1 | tt |
-| Detector reading error after the trim, nominal devices (dB) | at most 2 | 1.23 | ff_cold |
+| Quiescent supply power (mW) | at most 25 | 22.2 | tt |
+| Detector reading error after the trim, nominal devices (dB) | at most 2 | 1.43 | ff_cold |
+| Detector settling within 1 % of its final value at det_half, after a step from no tone to 8 dBm and to 14 dBm (ns) | at most 10 | 6.57 and 5.88 | ss_hot |
 | Whole circuit, 0 dBm tone, output power (dBm) | at least 8 | 12.11 | ss_hot |
 | Self-test pass, fail, done: tester's window / window wholly above the output / wholly below it | 1, 0, 1 / 0, 1, 1 / 0, 1, 1 | as the limit | all four |
 | Model gain against transistors (dB) | at most 0.5 | 0.146 | ss_hot |
@@ -44,7 +45,7 @@ In that run both cores are simulated as Magic extracts them (capacitance only), 
 | Comparator decision from the clk pin, 2.5 mV overdrive (ns) | at most 0.5 | 0.633, missed | ss_cold |
 | S11 from 9.5 to 10.5 GHz (dB), stretch | at most -10 | -7.16, missed (tt -10.54) | ss_cold |
 
-All four planted faults were caught in that run (210 s). driver_cn_uncrossed fails k_min (K = 0.76 at ss_cold), detector_feedback_open fails detector_step_response (a step of 0.46 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.7 mW against 25, and its run prints the model's small-signal gain moved from 16.39 to 19.55 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
+All four planted faults were caught in that run (331 s). driver_cn_uncrossed fails k_min (K = 0.76 at ss_cold), detector_feedback_open fails detector_step_response (a step of 0.71 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.7 mW against 25, and its run prints the model's small-signal gain moved from 16.39 to 19.55 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
 
 In that run S21 peaks at 10.0 GHz at every corner on the bench's 0.1 GHz grid, and the input match is centred at 10.0 GHz at tt (9.7 to 10.2 GHz at the other corners). The power pair's peak drain-source voltage (2.72 V at ff_cold over the sweep, same run) is above the 1.5 V that the kit's model card gives for sg13_lv at every corner. It is the main reliability risk of the amplifier, and it is reported, not limited, as the specification asks.
 
@@ -54,29 +55,30 @@ In that run S21 peaks at 10.0 GHz at every corner on the bench's 0.1 GHz grid, a
 
 The plots are drawn by doc/plots.py (`make plots RUN="..."`) from the same run, and the datasheet shows the rest (stability, AM/PM and the detector's error). The power bench measures -30 dBm and -5 to +2 dBm, so the curves leave the levels between them out.
 
-Each bench's CPU-minutes in that run: signoff ran two runs at a time, one on each core, and every run is one ngspice thread (or one Python or Icarus process), so a run's span from its first to its last file is its time on a core. The last column gives the same bench in the two-core CI run of 1930b93, before this release's decks.
+Each bench's CPU-minutes in that run: signoff ran two runs at a time, one on each core, and every run is one ngspice thread (or one Python or Icarus process), so a run's span from its first to its last file is its time on a core. The last column gives the same bench in the two-core CI run of c5d30c5, on a faster machine and before the detector's new loop and step bench.
 
-| Bench | Runs | Minutes summed | tt | ss_hot | ss_cold | ff_cold | Other runs | 1930b93, summed |
+| Bench | Runs | Minutes summed | tt | ss_hot | ss_cold | ff_cold | Other runs | c5d30c5, summed |
 |---|---|---|---|---|---|---|---|---|
-| top (trim search, railed run and self-test) | 4 | 16.1 | 3.3 | 3.1 | 5.9 | 3.8 | | 36.5 |
-| selftest_above | 4 | 11.4 | 2.9 | 2.6 | 2.8 | 3.2 | | 23.8 |
-| selftest_below | 4 | 11.4 | 2.9 | 2.7 | 2.8 | 3.0 | | 27.2 |
-| model | 4 | 10.0 | 2.6 | 2.6 | 2.5 | 2.4 | | 30.5 |
-| power | 4 | 9.1 | 2.3 | 2.2 | 2.5 | 2.1 | | 45.0 |
-| detector | 3 | 6.6 | 2.3 | 2.2 | | 2.1 | | 8.6 |
-| cm_stability | 5 | 6.4 | 1.3 | 1.2 | 1.3 | 1.3 | 1.3 at ss_cold, 1.32 V | 48.9 |
-| detector_mismatch, 30 samples at tt | 30 | 4.1 | | | | | 4.1 | 4.2 |
-| sparam, with 30 mismatch samples at ss_hot and 30 at ss_cold | 66 | 2.2 | under 0.1 each | | | | 2.0 | 2.3 |
-| flow | 1 | 1.7 | 1.7 | | | | | 1.8 |
-| quiescent | 4 | 1.7 | 0.5 | 0.4 | 0.4 | 0.5 | | 3.3 |
-| bias_step | 4 | 1.2 | 0.3 | 0.3 | 0.3 | 0.3 | | 5.6 |
-| neutralization | 1 | 0.7 | 0.7 | | | | | under 1.5 |
-| detector_step | 5 | 0.6 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 at ff, 85 C, 1.08 V | under 1.5 |
-| comparator_decision, threshold_settle, sparam_margin, winding_q, logic | | 0.8 in all | | | | | | under 1.5 each |
-| fault power_mirror_ratio (runs the model bench at tt) | 1 | 3.3 | | | | | | 11.8 |
-| the other three faults | 3 | 0.5 in all | | | | | | under 1.5 each |
+| top (trim search, railed run and self-test) | 4 | 29.4 | 7.4 | 7.1 | 7.4 | 7.5 | | 16.1 |
+| model | 4 | 22.6 | 5.2 | 5.5 | 5.8 | 6.2 | | 10.0 |
+| selftest_above | 4 | 22.1 | 5.0 | 4.3 | 7.5 | 5.4 | | 11.4 |
+| selftest_below | 4 | 20.2 | 5.3 | 4.6 | 5.0 | 5.4 | | 11.4 |
+| power | 4 | 15.8 | 4.1 | 3.7 | 4.0 | 4.0 | | 9.1 |
+| cm_stability | 5 | 13.0 | 2.4 | 2.4 | 2.7 | 2.8 | 2.6 at ss_cold, 1.32 V | 6.4 |
+| detector | 3 | 9.6 | 3.0 | 3.2 | | 3.5 | | 6.6 |
+| detector_mismatch, 30 samples at tt | 30 | 5.5 | | | | | 5.5 | 4.1 |
+| quiescent | 4 | 4.0 | 0.8 | 1.5 | 0.8 | 1.0 | | 1.7 |
+| detector_step (trim search, steps to 8 and 14 dBm) | 5 | 3.8 | 0.7 | 0.8 | 0.8 | 0.9 | 0.7 at ff, 85 C, 1.08 V | 0.6 |
+| sparam, with 30 mismatch samples at ss_hot and 30 at ss_cold | 66 | 2.9 | under 0.1 each | | | | 2.8 | 2.2 |
+| flow | 1 | 2.5 | 2.5 | | | | | 1.7 |
+| bias_step | 4 | 2.0 | 0.5 | 0.5 | 0.5 | 0.5 | | 1.2 |
+| neutralization | 1 | 0.9 | 0.9 | | | | | 0.7 |
+| comparator_decision, threshold_settle, sparam_margin, winding_q, logic | | 1.6 in all | | | | | | 0.8 in all |
+| fault power_mirror_ratio (runs the model bench at tt) | 1 | 5.2 | | | | | | 3.3 |
+| fault detector_feedback_open (runs detector_step at the four corners) | 1 | 1.8 | | | | | | under 0.5 |
+| the other two faults | 2 | 0.3 in all | | | | | | under 0.5 in all |
 
-The runs sum to 88 minutes, about 44 minutes on two cores; the rest of the 2781 s, about 2.5 minutes, was not broken down. `make main` runs the top bench at tt alone; in the run above that bench took 3.3 minutes.
+The rows' runs sum to 156 minutes, about 78 minutes on two cores, which is the 4700 s that the rows took. `make main` runs the top bench at tt alone; in the run above that bench took 7.4 minutes.
 
 ### Open items
 
@@ -90,7 +92,7 @@ signoff/pending lists everything that is not met or not built, and CI prints it.
 - The comparator is specified at 2.5 mV of overdrive, and at 2.0 mV it made wrong decisions at several corners in the runs of doc/notes/comparator_wire_load.md, with the comparator of the third release. The headroom row for vth_hi covers it with 20 mV.
 - The detector device is 1 um long and is simulated with the quasi-static model. A scratch comparison with the non-quasi-static model, recorded in its note, showed 4 to 14 % more rectification, rising with temperature (doc/notes/detector_quasi_static_model.md).
 - The model holds the gain flat above its last table point (4.5 dBm in) and leaves out the bias settling after an enable (doc/notes/model.md, doc/notes/model_records.md).
-- CI on two cores took 2781 s (46 minutes) in the run named under Results, and 3024 s in the later run of 312a5ce, against 7632 s for commit 1930b93 measured the same way, and 3816 s for commit ac4a3ee, which had every deck of this release except the shorter cm_stability and model decks. It is within the 75 minutes that CI aims at on two cores, so that the 8 to 12 GHz band and the drawn self-test path still fit later, but over the specification's aim of 30 minutes by 16 minutes. The self-test decks (top, selftest_below, selftest_above: 38.9 of the 88 CPU-minutes) now set it; each simulates 77.5 ns of the whole circuit with the sequencer, which the self-test itself fixes. cm_stability's tone rows moved by more than a tenth of their margin with the shorter deck, because the old deck's figure was solver residue; the deck is kept on a comparison with a tighter fixed-step run, which doc/notes/solver_settings.md records beside the old figures.
+- CI on two cores took 5104 s (85 minutes) in the run named under Results, over the 75 minutes that CI aims at on two cores and the specification's 30 minutes, and within the two-hour limit. With the detector's old loop and step deck, CI took 2781 s for c5d30c5 and 3024 s for 312a5ce on a faster machine, against 7632 s for commit 1930b93 measured the same way. The machine was slower this time: the benches whose decks and cells did not change took 1.7 to 2.3 times their CPU-minutes of the c5d30c5 run (table under Results), and the power bench alone at tt and ss_hot on an idle two-core affinity afterwards took 3.8 minutes a corner against 2.3 then. The detector's new trim search in detector_step and its fault add about 4 CPU-minutes. The self-test decks (top, selftest_below, selftest_above: 71.7 of the 156 CPU-minutes) set the time; each simulates 77.5 ns of the whole circuit with the sequencer, which the self-test itself fixes. cm_stability's tone rows moved by more than a tenth of their margin with the shorter deck of the fifth release, because the old deck's figure was solver residue; the deck is kept on a comparison with a tighter fixed-step run, which doc/notes/solver_settings.md records beside the old figures.
 
 ## Design
 
@@ -120,7 +122,7 @@ Magic extracts every finger as a device of its own (w = 2u, ng = 1, pre_layout =
 
 ### Detector
 
-The detector samples rf_out through a capacitive tap of 45 fF in series (about 1:9), so its device stays in square law up to 14 dBm. A plain square law on a resistor would follow the kit's mobility and drift by about 1.9 dB from 27 to 85 C (a calculation from the kit's mobility exponent of -2.4, DR5 in doc/design_review.rst), so the detector is a balancing loop instead. The tapped device and an identical replica drive a three-stage amplifier, whose output is fed back through a resistor divider into the detector's source until the two average currents are equal. A Miller capacitor with a nulling resistor around the second stage compensates the loop. The output device is short and narrow, so that its gate loads the second stage little and the loop keeps its phase margin while the output current rises tenfold toward full scale (doc/notes/detector_settling_top.md). The output then depends on the RF swing and the device's overdrive, and the overdrive is held nearly constant over temperature by a gate bias taken from a two-diode stack mixed with a flat reference. A beta-multiplier with a start-up circuit feeds both. The replica's source network sets a positive zero level of about 0.13 V (0.120 to 0.144 V over the corners, top bench in the CI run of c5d30c5), and det_trim moves the overdrive for the one-point trim. An RC filter removes the 10 and 20 GHz ripple, a 4:1 rppd divider feeds the comparator (det_half), and the test pin det_out hangs off the inner node through 100 kohm, so the tester's 20 pF never slows the node that the comparator reads. The 4:1 scale keeps the detector's ceiling (64 to 74 mV below vdd, the model bench's railed run in the CI run of c5d30c5; doc/notes/detector_selftest_window.md and detector_output_scale.md) inside the comparator's 0.35 V range at 1.32 V. The detector draws 0.44 mA at tt (detector bench on the schematic, CI run of c5d30c5; doc/notes/detector_mismatch_clipping.md). The reading error rows hold for nominal devices, and the datasheet's Self-test section says what device mismatch does to a part's zero after the trim. The notes doc/notes/detector_*.md follow the failures met on the way.
+The detector samples rf_out through a capacitive tap of 45 fF in series (about 1:9), so its device stays in square law up to 14 dBm. A plain square law on a resistor would follow the kit's mobility and drift by about 1.9 dB from 27 to 85 C (a calculation from the kit's mobility exponent of -2.4, DR5 in doc/design_review.rst), so the detector is a balancing loop instead. The tapped device and an identical replica drive a three-stage amplifier, whose output is fed back through a resistor divider into the detector's source until the two average currents are equal. A Miller capacitor with a nulling resistor around the second stage compensates the loop. The output device is short and narrow, so that its gate loads the second stage little and the loop keeps its phase margin while the output current rises tenfold toward full scale (doc/notes/detector_settling_top.md). The output then depends on the RF swing and the device's overdrive, and the overdrive is held nearly constant over temperature by a gate bias taken from a two-diode stack mixed with a flat reference. A beta-multiplier with a start-up circuit feeds both. The replica's source network sets a positive zero level of about 0.14 V (0.132 to 0.156 V over the corners, top bench in the CI run of 566aaa6), and det_trim moves the overdrive for the one-point trim. An RC filter removes the 10 and 20 GHz ripple, a 4:1 rppd divider feeds the comparator (det_half), and the test pin det_out hangs off the inner node through 100 kohm, so the tester's 20 pF never slows the node that the comparator reads. The 4:1 scale keeps the detector's ceiling (59 to 78 mV below vdd, the model bench's railed run in the CI run of 566aaa6; doc/notes/detector_selftest_window.md and detector_output_scale.md) inside the comparator's 0.35 V range at 1.32 V. The detector draws 0.52 mA at tt (detector bench on the schematic, CI run of 566aaa6; doc/notes/detector_mismatch_clipping.md). The reading error rows hold for nominal devices, and the datasheet's Self-test section says what device mismatch does to a part's zero after the trim. The notes doc/notes/detector_*.md follow the failures met on the way.
 
 ### Self-test window
 
@@ -157,7 +159,7 @@ Two CMOS transmission gates pick vth_lo (th_sel low) or vth_hi. The comparator i
 | rst_n | in | logic | asynchronous reset of the sequencer, low active |
 | start | in | logic | a rising edge, sampled on clk, starts a self-test in test mode |
 | det_trim | in | 0 to vdd | static detector gain trim |
-| det_out | out | about 0.12 to 1.26 V | detector DC output for the tester, through 100 kohm (zero level to ceiling over the corners, top and model benches in the CI run of c5d30c5) |
+| det_out | out | about 0.13 to 1.26 V | detector DC output for the tester, through 100 kohm (zero level to ceiling over the corners, top and model benches in the CI run of 566aaa6) |
 | vth_lo, vth_hi | in | 0.02 to 0.35 V | thresholds on the comparator's scale, a quarter of the detector's inner node |
 | clk | in | 500 MHz | comparator and sequencer clock |
 | cmp_out | out | logic | high when det_out / 4 is above the selected threshold, valid from 0.65 ns after a rising clk edge to the next (0.633 ns at ss_cold in the comparator_decision bench of the CI run of c5d30c5, 0.5 ns planned) |

@@ -30,7 +30,7 @@ The two cores (driver_core and power_core) are drawn and extracted, and their sc
 | clk | in | 500 MHz | comparator and sequencer clock, from the tester |
 | det_trim | in | 0 to vdd | static detector gain trim |
 | vth_lo, vth_hi | in | 0.02 to 0.35 V | window thresholds on the comparator's scale (a quarter of the detector's inner node) |
-| det_out | out | about 0.13 to 1.1 V | detector output for the tester, through 100 kohm |
+| det_out | out | about 0.13 to 1.26 V | detector output for the tester, through 100 kohm |
 | cmp_out | out | logic | high when det_half is above the selected threshold, valid from 0.65 ns after a rising clk edge to the next (0.633 ns measured at ss_cold, 0.5 ns planned) |
 | pass, fail, done | out | logic | self-test result, held until the next start or reset |
 
@@ -52,7 +52,7 @@ The corners that every result below is judged at are tt (1.2 V, 27 C), ss_hot (1
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit c5d30c5 in a fresh clone with an empty HOME, on two cores (`taskset -c 0,1 .ci/run`; `make check`, which is `signoff run` on every configuration). In that run driver_core and power_core are the netlists that Magic extracted from their drawn layouts (capacitance only). The detector, threshold_select, comparator and the kit's standard cells are schematics, and the sequencer is RTL in Icarus. The sign-off table labels the top level's netlist "schematic", while its cells.spice carries both cores as extracted by Magic. An empty cell is a corner at which the row is not set.
+Every figure below comes from one `.ci/run` of commit 566aaa6 in a fresh clone with an empty HOME, on two cores (`taskset -c 0,1 .ci/run`; `make check`, which is `signoff run` on every configuration). In that run driver_core and power_core are the netlists that Magic extracted from their drawn layouts (capacitance only). The detector, threshold_select, comparator and the kit's standard cells are schematics, and the sequencer is RTL in Icarus. The sign-off table labels the top level's netlist "schematic", while its cells.spice carries both cores as extracted by Magic. An empty cell is a corner at which the row is not set.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
@@ -77,20 +77,22 @@ Every figure below comes from one `.ci/run` of commit c5d30c5 in a fresh clone w
 | Power pair peak Vds over the sweep to +2 dBm in (V), reported | none | 2.44 | 2.10 | 2.21 | 2.72 | extracted cores |
 | vdd ripple at 20 GHz at OP1dB (mV) | at most 30 | 14.5 | 14.0 | 13.5 | 14.9 | extracted cores |
 | Driver's own compression at OP1dB (dB) | at most 0.5 | 0.06 | 0.42 | 0.17 | -0.21 | extracted cores |
-| Quiescent supply power (mW) | at most 25 | 22.1 | | | | extracted cores |
+| Quiescent supply power (mW) | at most 25 | 22.2 | | | | extracted cores |
 | Bias settling after en_drv, en_pwr (ns) | at most 16 | 9.96, 10.28 | 12.27, 12.55 | 12.21, 12.65 | 8.19, 8.53 | extracted cores |
-| Detector reading error from -5 dBm to OP1dB, after the trim, nominal devices (dB) | at most 2 | 0.65 | 0.79 | | 1.23 | schematic |
-| Detector settling to 1 % (ns) | at most 10 | 4.62 | 7.93 | 5.59 | 3.95 | schematic |
+| Detector reading error from -5 dBm to OP1dB, after the trim, nominal devices (dB) | at most 2 | 0.69 | 0.76 | | 1.43 | schematic |
+| Detector settling within 1 % of its final value at det_half, step from no tone to 8 dBm at the part's own trim (ns) | at most 10 | 4.49 | 6.57 | 4.15 | 3.07 | schematic |
+| The same, step from no tone to 14 dBm, the top of the judged range (ns) | at most 10 | 2.20 | 5.88 | 3.90 | 3.56 | schematic |
+| The same two steps at ff, 85 C, 1.08 V with best-case passives (ns) | at most 10 | | | | 5.66, 6.49 | schematic |
 | Comparator decision from the clk pin at 2.5 mV overdrive (ns) | at most 0.5 | | | 0.633 | | schematic, missed |
 | Whole circuit, 0 dBm tone, output power (dBm) | at least 8 | 13.67 | 12.11 | 12.96 | 14.57 | extracted cores |
-| Headroom of the detector's ceiling over vth_hi (mV) | at least 20 | 49.2 | 52.6 | 56.3 | 40.9 | extracted cores |
+| Headroom of the detector's ceiling over vth_hi (mV) | at least 20 | 45.8 | 48.1 | 50.1 | 39.1 | extracted cores |
 | Self-test, tester's window: pass, fail, done | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | extracted cores, sequencer in d_cosim |
 | Self-test, window wholly above the output: pass, fail, done | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | extracted cores, sequencer in d_cosim |
 | Self-test, window wholly below the output: pass, fail, done | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | extracted cores, sequencer in d_cosim |
 | Self-test with the detector forced to its ceiling: fail | 1 | 1 | 1 | 1 | 1 | extracted cores, sequencer in d_cosim |
 | Model gain against transistors (dB) | at most 0.5 | 0.080 | 0.146 | 0.076 | 0.059 | model against extracted cores |
 | Model phase against transistors (deg), reported | none | 0.58 | 0.62 | 0.62 | 0.54 | model against extracted cores |
-| Model idle supply power (mW) | at most 25 | 21.9 | | | | model, tables from extracted cores |
+| Model idle supply power (mW) | at most 25 | 22.0 | | | | model, tables from extracted cores |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL |
 | Flow violations | 0 | 0 | | | | routed sequencer |
 | Setup and hold slack, slow corner (ns) | at least 0 | 0.289, 0.135 | | | | routed sequencer, 1.08 V, 125 C |
@@ -103,9 +105,9 @@ The detector bench runs once for each process, over supply and temperature, so s
 | driver_core | at most -30 | -60.9 | -37.6 | -38.7 | -37.9 |
 | power_core | at most -30 | -58.1 | -34.8 | -35.9 | -34.8 |
 
-All four planted faults were caught in that run (210 s). driver_cn_uncrossed fails k_min (K = 0.76 at ss_cold), detector_feedback_open fails detector_step_response (a step of 0.46 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.7 mW against 25, and its run prints the model's small-signal gain moved from 16.39 to 19.55 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
+All four planted faults were caught in that run (331 s). driver_cn_uncrossed fails k_min (K = 0.76 at ss_cold), detector_feedback_open fails detector_step_response (a step of 0.71 mV against 20 mV at ff_cold), power_mirror_ratio fails model_idle_power (28.7 mW against 25, and its run prints the model's small-signal gain moved from 16.39 to 19.55 dB), and sequencer_dwell_seven fails logic_bench (70 failed checks).
 
-Each whole-circuit self-test deck simulates 77.5 ns with the trapezoidal rule at reltol = 1e-3 and a 10 ps step limit (doc/notes/solver_settings.md). In this run, with one run on each of the two cores, a top bench took 3.1 to 5.9 minutes a corner with its trim search and railed run, and a window-moved deck 2.6 to 3.2 minutes, inside the 60 minutes a run that the configuration's patience of 2 allows.
+Each whole-circuit self-test deck simulates 77.5 ns with the trapezoidal rule at reltol = 1e-3 and a 10 ps step limit (doc/notes/solver_settings.md). In this run, with one run on each of the two cores, a top bench took 7.1 to 7.5 minutes a corner with its trim search and railed run, and a window-moved deck 4.3 to 7.5 minutes, inside the 60 minutes a run that the configuration's patience of 2 allows.
 
 ## Self-test
 
@@ -116,7 +118,7 @@ A tester screens the saturated output power with the part in its socket and no R
 3. Thresholds. A reading is P0 + 10 log10((det_out - det_zero) / V0), so the level for a power P is det_zero + V0 10^((P - P0)/10). vth_lo is a quarter of the level for 8 dBm. vth_hi is a quarter of the level for 15.3 dBm + 20 log10(vdd / 1.2 V), which lies above the saturated output at that supply and below the detector's ceiling, so that a part whose detector has railed fails.
 4. Sequence. With rst_n high and test_mode high, it applies the 0 dBm tone and the 500 MHz clock and raises start. The sequencer runs the 38 cycles below and sets done, with pass when the output lies inside the window and fail otherwise. Both enables stay on after done, so the tester can read det_out at leisure, until it lowers test_mode, resets or starts again.
 
-As an example at tt, in the top bench of the run named under Results (its own trim, extracted cores), the trim lands at 0.463 V, det_zero is 0.131 V, vth_lo is 0.070 V and vth_hi 0.234 V, and the saturated output of 13.7 dBm sits at 0.179 V on the comparator's scale.
+As an example at tt, in the top bench of the run named under Results (its own trim, extracted cores), the trim lands at 0.467 V, det_zero is 0.144 V, vth_lo is 0.073 V and vth_hi 0.237 V, and the saturated output of 13.7 dBm sits at 0.182 V on the comparator's scale.
 
 | Clock edge after the start edge S | Sequencer |
 |---|---|

@@ -74,40 +74,39 @@ The first version of the bench ran its transients one after the other with `alte
 
 ## Results
 
-Figures from `signoff sim signoff/hyaxbandpa.toml model --corner tt --samples 0 --out build/signoff/model_tt` and the same command with `--corner ss_hot --out build/signoff/model_ss_hot` (driver_core and power_core as Magic extracts them, the detector, threshold_select and comparator as schematics). ss_hot is 1.08 V and 85 C.
+Figures from the model bench in the `.ci/run` of commit 566aaa6 at tt and ss_hot (driver_core and power_core as Magic extracts them, the detector, threshold_select and comparator as schematics). ss_hot is 1.08 V and 85 C.
 
 | Figure | tt | ss_hot | Row |
 |---|---|---|---|
-| gain_error_db (dB) | 0.080 | 0.138 | model_gain_agreement, at most 0.5 |
-| phase_error_deg (deg) | 0.57 | 0.62 | model_phase_agreement, reported |
-| pdc_idle_mw (mW) | 22.01 | 16.60 | model_idle_power, at most 25 at tt |
-| gain_ss_db (dB) | 19.57 | 16.73 | |
-| pout_tone_dbm (dBm) | 14.10 | 12.72 | |
-| compared_points | 5 | 5 | |
-| level_drift_db (dB) | 0.021 | 0.029 | |
-| pout_tone_drv_dbm (dBm) | -21.6 | -14.6 | |
-| pout_tone_off_dbm (dBm) | -65.4 | -48.8 | |
-| det_trim_v (V) | 0.4631 | 0.5384 | |
-| det_zero_v (V) | 0.1314 | 0.1426 | |
-| det_v0_v (V) | 0.02329 | 0.02300 | |
-| det_tau_ns (ns) | 1.02 | 1.92 | |
-| det_ceiling_v (V) | 1.133 | 1.007 | |
-| det_tone_v (V) | 0.743 | 0.583 | |
+| gain_error_db (dB) | 0.081 | 0.146 | model_gain_agreement, at most 0.5 |
+| phase_error_deg (deg) | 0.58 | 0.62 | model_phase_agreement, reported |
+| pdc_idle_mw (mW) | 22.02 | 16.51 | model_idle_power, at most 25 at tt |
+| gain_ss_db (dB) | 16.39 | 13.62 | |
+| pout_tone_dbm (dBm) | 13.69 | 12.13 | |
+| compared_points | 4 | 4 | |
+| level_drift_db (dB) | 0.044 | 0.035 | |
+| pout_tone_drv_dbm (dBm) | -25.7 | -18.2 | |
+| pout_tone_off_dbm (dBm) | -70.4 | -52.9 | |
+| det_trim_v (V) | 0.4670 | 0.5430 | |
+| det_zero_v (V) | 0.1435 | 0.1555 | |
+| det_v0_v (V) | 0.02329 | 0.02309 | |
+| det_tau_ns (ns) | 1.09 | 1.65 | |
+| det_ceiling_v (V) | 1.132 | 1.002 | |
+| det_tone_v (V) | 0.700 | 0.541 | |
 | cmp_lo_ok, cmp_hi_ok | 1, 1 | 1, 1 | |
 
-The zero level, v0 and ceiling are those of the detector at the corner's own temperature and supply, with det_trim where the trim at 27 C and 1.2 V left it. The gain at each compared level:
+The zero level, v0 and ceiling are those of the detector at the corner's own temperature and supply, with det_trim where the trim at 27 C and 1.2 V left it. In the same run tau is 1.01 ns at ss_cold and 0.73 ns at ff_cold. The gain at each compared level:
 
 | Level (dBm) | tt model (dB) | tt transistors (dB) | ss_hot model (dB) | ss_hot transistors (dB) |
 |---|---|---|---|---|
-| -24 | 19.660 | 19.684 | 16.782 | 16.788 |
-| -6 | 18.820 | 18.900 | 16.797 | 16.936 |
-| -3 | 16.648 | 16.691 | 15.060 | 15.125 |
-| 0 | 14.096 | 14.124 | 12.721 | 12.762 |
-| 3 | 11.322 | 11.335 | 10.058 | 10.077 |
+| -24 | 16.441 | 16.461 | 13.657 | 13.668 |
+| -3 | 15.820 | 15.900 | 13.800 | 13.946 |
+| 0 | 13.688 | 13.729 | 12.129 | 12.195 |
+| 3 | 11.183 | 11.214 | 9.841 | 9.882 |
 
-At both corners the model reads a little low at every compressed midpoint, because the gain falls faster with each step and linear interpolation between points on a curve that bends down lies below it. The worst is at -6 dBm, where compression begins.
+At both corners the model reads a little low at every compressed midpoint, because the gain falls faster with each step and linear interpolation between points on a curve that bends down lies below it. The worst is at -3 dBm, where compression begins.
 
-The largest phase difference is at the small-signal point, where the .ac phase (-151.8 deg at tt) and that of the first transient (-152.8 deg at -22.5 dBm) differ by 1 deg. The output at the tone agrees with the top bench's whole-circuit run in the README (14.10 against 14.12 dBm at tt, 12.72 against 12.77 dBm at ss_hot).
+The largest phase difference is at the small-signal point, where the .ac phase (-114.3 deg at tt) and that of the first transient (-115.4 deg at -22.5 dBm) differ by 1.1 deg. The output at the tone agrees with the top bench's whole-circuit run of the same CI run (13.69 against 13.67 dBm at tt, 12.13 against 12.11 dBm at ss_hot).
 
 When it first ran, with one transient a level, the bench took 9 min 27 s at tt and 9 min 2 s at ss_hot, all of it CPU time of one core, on a shared machine with three to four other jobs. About 32 s went to each 2.5 ns transient, which is 13 s of CPU per ns of RF against 8.6 s on an idle core, so alone the bench took about 6 minutes then. The detector's part took about 50 s of it.
 
