@@ -240,7 +240,9 @@ class Simulator:
         margins = []
         for voltage_file, current_file in files:
             frequency, v_load, v_driver, _ = injection_record(voltage_file)
-            _, _, _, i_driver = injection_record(current_file)
+            current_frequency, _, _, i_driver = injection_record(current_file)
+            if not np.array_equal(frequency, current_frequency):
+                raise BenchError(f"{name}: the two injections were swept at other frequencies")
             margins.append(loop_margin(frequency, middlebrook(v_load, v_driver, i_driver)))
         return margins
 
